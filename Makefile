@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# Makefile  views, tests and sign-off of wicklay
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+BUILD   := build
+SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
+CELLS   := $(wildcard cells/*.yaml)
+
+# Netlists typed out by generators
+TYPED := bitcell_quad
+
+# Netlists drawn in xschem
+SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+
+SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice)
+
+.PHONY: all gds spice lef test check signoff clean
+
+all: gds lef spice
+
+include mk/xschem.mk
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# One run of the builder writes every GDS and the LEF of every tile, so a
+# stamp stands for the whole set.
+
+gds: $(BUILD)/gds/.built
+
+$(BUILD)/gds/.built: $(SOURCES) $(CELLS)
+	$(PYTHON) -m wicklay build --all
+	@mkdir -p $(@D)
+	@touch $@
+
+lef: gds
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+spice: $(SPICE)
+
+$(TYPED:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: $(SOURCES) $(CELLS)
+	$(PYTHON) -m wicklay netlist $*
+
+# ---------------------------------------------------------------------------
+# Verification
+# ---------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: gds
+	$(PYTHON) -m wicklay check
+
+signoff: all
+	signoff run signoff/sram.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# __main__.py  command line: build, netlist and check
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from wicklay import description
+from wicklay.cells import bitcell, quad
+from wicklay.checks import outline
+from wicklay.description import DescriptionError
+from wicklay.primitives import strap
+from wicklay.views import lef
+
+ROOT = Path.cwd()
+
+
+def generate(name, root):
+    entry = description.load(root / "cells" / f"{name}.yaml")
+    kind = entry["generator"]
+    if kind == "bitcell":
+        return entry, bitcell.draw(entry)
+    if kind == "strap":
+        return entry, strap.draw(entry, root)
+    if kind == "quad":
+        return entry, quad.draw(entry, root)
+    raise DescriptionError(f"{name}: unknown generator {kind!r}")
+
+
+def build(name, root, out):
+    """Draw one cell and write its views. Nothing is written for a bad description."""
+    entry, canvas = generate(name, root)
+    canvas.write(out / "gds" / f"{name}.gds")
+    if entry.get("row"):
+        lef_folder = out / "lef"
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        (lef_folder / f"{name}.lef").write_text(lef.macro(canvas))
+        (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(canvas.size[1]))
+    return canvas
+
+
+def netlist(name, root, out):
+    entry = description.load(root / "cells" / f"{name}.yaml")
+    if entry["generator"] != "quad":
+        raise DescriptionError(f"{name}: its schematic is hand-drawn in xschem, not typed")
+    folder = out / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.spice").write_text(quad.netlist(entry))
+
+
+def names(root):
+    return sorted(path.stem for path in (root / "cells").glob("*.yaml"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wicklay")
+    parser.add_argument("--root", type=Path, default=ROOT)
+    parser.add_argument("--out", type=Path, default=None)
+    commands = parser.add_subparsers(dest="command", required=True)
+    making = commands.add_parser("build")
+    making.add_argument("cells", nargs="*")
+    making.add_argument("--all", action="store_true")
+    typing = commands.add_parser("netlist")
+    typing.add_argument("cells", nargs="+")
+    commands.add_parser("check")
+    args = parser.parse_args(argv)
+    out = args.out or args.root / "build"
+
+    try:
+        if args.command == "build":
+            chosen = names(args.root) if args.all else args.cells
+            if not chosen:
+                parser.error("name a cell or give --all")
+            for name in chosen:
+                canvas = build(name, args.root, out)
+                print(f"built {name}: {canvas.size[0]:.3f} x {canvas.size[1]:.3f} um")
+        elif args.command == "netlist":
+            for name in args.cells:
+                netlist(name, args.root, out)
+                print(f"typed {name}")
+        else:
+            faults = outline.run(args.root, out)
+            for line in faults:
+                print(line)
+            return 1 if any(line.startswith("FAIL") for line in faults) else 0
+    except DescriptionError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# description.py  reading and checking YAML cell descriptions
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import yaml
+
+from wicklay.tech import sky130 as tech
+
+
+class DescriptionError(ValueError):
+    """A cell description that cannot be drawn."""
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DescriptionError(f"{path}: no such description")
+    try:
+        entry = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DescriptionError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{path}: a description is a mapping of keys")
+    if entry.get("cell") != path.stem:
+        raise DescriptionError(f"{path}: 'cell' must be {path.stem!r}, found {entry.get('cell')!r}")
+    if "generator" not in entry:
+        raise DescriptionError(f"{path}: 'generator' is missing")
+    return entry
+
+
+def require(entry, keys, where):
+    """The keys must all be there, and no other key may be."""
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise DescriptionError(f"{where}: missing {', '.join(missing)}")
+
+
+def allow(entry, keys, where):
+    unknown = sorted(set(entry) - set(keys))
+    if unknown:
+        raise DescriptionError(f"{where}: unknown key {', '.join(unknown)}")
+
+
+def length(value, where, least):
+    """A length in um: a number on the 5 nm grid, at least `least`."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(f"{where}: {value!r} is not a length in um")
+    if value < least - 1e-9:
+        raise DescriptionError(f"{where}: {value} um is below the least of {least} um")
+    if abs(tech.snap(value) - value) > 1e-9:
+        raise DescriptionError(f"{where}: {value} um is off the {tech.GRID} um grid")
+    return float(value)
+
+
+def device(entry, where, kind=None):
+    """A MOS device entry: type, w and l, with the kit's least modelled sizes."""
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{where}: a device is a mapping of keys")
+    require(entry, ["type", "w", "l"], where)
+    if entry["type"] not in tech.DEVICES:
+        raise DescriptionError(f"{where}: unknown device type {entry['type']!r} (known: {', '.join(tech.DEVICES)})")
+    if kind and entry["type"] != kind:
+        raise DescriptionError(f"{where}: must be a {kind}, found {entry['type']}")
+    return {
+        "type": entry["type"],
+        "w": length(entry["w"], f"{where}.w", tech.MIN_MODEL_W),
+        "l": length(entry["l"], f"{where}.l", tech.MIN_MODEL_L),
+    }

@@ -1,0 +1,122 @@
+# ---------------------------------------------------------------------------
+# mos.py  MOS device primitive
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from wicklay.description import DescriptionError, allow, device
+from wicklay.tech import sky130 as tech
+
+KEYS = ["type", "w", "l", "fingers", "gate_contact", "mirror", "tap"]
+GATE_CONTACTS = ("top", "bottom", "none")
+
+CONTACT = tech.rule("licon.1")
+GATE_SPACE = tech.rule("licon.11")
+ENCLOSURE = tech.rule("licon.5a")
+CONTACT_PITCH = tech.rule("licon.1") + tech.rule("licon.2")
+
+
+@dataclass
+class Device:
+    """A drawn device. Lengths in um, relative to the cell origin."""
+    type: str
+    w: float
+    l: float
+    fingers: int
+    diffusion: tuple = ()
+    gates: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    contact_rows: list = field(default_factory=list)
+    gate_contact: tuple = None
+
+
+def read(entry, where="mos"):
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{where}: a device is a mapping of keys")
+    allow(entry, KEYS, where)
+    size = device(entry, where)
+    fingers = entry.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DescriptionError(f"{where}.fingers: {fingers!r} is not a whole number of at least 1")
+    contact = entry.get("gate_contact", "top")
+    if contact not in GATE_CONTACTS:
+        raise DescriptionError(f"{where}.gate_contact: {contact!r} is not one of {', '.join(GATE_CONTACTS)}")
+    mirror = entry.get("mirror", False)
+    if not isinstance(mirror, bool):
+        raise DescriptionError(f"{where}.mirror: {mirror!r} is not true or false")
+    tap = entry.get("tap", False)
+    if not isinstance(tap, bool):
+        raise DescriptionError(f"{where}.tap: {tap!r} is not true or false")
+    return {**size, "fingers": fingers, "gate_contact": contact, "mirror": mirror, "tap": tap}
+
+
+def contact_rows(bottom, top):
+    """Contact centres that fit in a diffusion strip from bottom to top."""
+    room = top - bottom - 2 * ENCLOSURE
+    count = max(1, int((room - CONTACT) // CONTACT_PITCH) + 1)
+    span = (count - 1) * CONTACT_PITCH
+    middle = (bottom + top) / 2
+    return [tech.snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
+
+
+def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
+    """Draw one device with its gates along y, fingers along x, from (x, y).
+
+    The diffusion's lower left corner is at (x, y). Source and drain columns
+    alternate, the first being the source. mirror swaps the first and last
+    columns (x flip about the device centre), so the drain comes first.
+    """
+    size = read(entry, where)
+    half = CONTACT / 2
+    finger_pitch = CONTACT + 2 * GATE_SPACE + size["l"]
+    span = ENCLOSURE + CONTACT + size["fingers"] * finger_pitch + ENCLOSURE
+    bottom, top = y, tech.snap(y + size["w"])
+    right = tech.snap(x + span)
+    shape = Device(size["type"], size["w"], size["l"], size["fingers"])
+    shape.diffusion = (x, bottom, right, top)
+    canvas.box("diff", x, bottom, right, top)
+
+    # Implant and well
+    kind = tech.DEVICES[size["type"]]
+    if implant:
+        around = tech.rule("nsd.5a")
+        canvas.box(kind["implant"], x - around, bottom - around, right + around, top + around)
+    if kind["well"]:
+        around = tech.rule("difftap.8")
+        canvas.box(kind["well"], x - around, bottom - around, right + around, top + around)
+
+    # Contact columns and gates
+    shape.contact_rows = contact_rows(bottom, top)
+    for index in range(size["fingers"] + 1):
+        centre = tech.snap(x + ENCLOSURE + half + index * finger_pitch)
+        shape.columns.append(centre)
+        for row in shape.contact_rows:
+            canvas.licon(centre, row)
+        li_over = tech.rule("li.5")
+        canvas.box("li1", centre - half, shape.contact_rows[0] - half - li_over,
+                   centre + half, shape.contact_rows[-1] + half + li_over)
+        if index < size["fingers"]:
+            gate = tech.snap(centre + half + GATE_SPACE)
+            shape.gates.append((gate, gate + size["l"]))
+            canvas.box("poly", gate, bottom - tech.rule("poly.8"), gate + size["l"], top + tech.rule("poly.8"))
+    if size["mirror"]:
+        shape.columns.reverse()
+
+    # Gate contact beyond the diffusion, joined by a poly bar over every finger
+    if size["gate_contact"] != "none":
+        pad = CONTACT + 2 * tech.rule("licon.8")
+        pad_high = CONTACT + 2 * tech.rule("licon.8a")
+        upwards = size["gate_contact"] == "top"
+        edge = top + tech.rule("licon.14") + half if upwards else bottom - tech.rule("licon.14") - half
+        centre = tech.snap((shape.gates[0][0] + shape.gates[-1][1]) / 2)
+        # The bar starts past poly.4 so that it never widens against the diffusion
+        clear = tech.rule("licon.14") - tech.rule("licon.8a")
+        near = top + clear if upwards else bottom - clear
+        canvas.box("poly", min(shape.gates[0][0], centre - pad / 2), near,
+                   max(shape.gates[-1][1], centre + pad / 2), edge + (1 if upwards else -1) * pad_high / 2)
+        canvas.licon(centre, edge)
+        npc = tech.rule("licon.15")
+        canvas.box("npc", centre - half - npc, edge - half - npc, centre + half + npc, edge + half + npc)
+        canvas.box("li1", centre - half - tech.rule("li.5"), edge - half, centre + half + tech.rule("li.5"), edge + half)
+        shape.gate_contact = (centre, edge)
+    return shape

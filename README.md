@@ -1,0 +1,77 @@
+# wicklay
+
+## 1. Design
+
+wicklay is a Python library of layout primitives for memory work on sky130A. Each cell is described in a YAML file under `cells/`, and the library draws it with `klayout.db` into GDS, with a LEF for cells that are placed by abutment.
+
+The first design built with it is an asymmetric 6T SRAM after the paper "Stable and Low Power 6T SRAM". The bitcell is written through a write bitline and a write word line, and it is read through a separate read bitline and read word line.
+
+The bitcell has the following signals.
+
+| signal | role                                  |
+| ------ | ------------------------------------- |
+| WWL    | write word line                       |
+| WBL    | write bitline                         |
+| RWL    | read word line                        |
+| RBL    | read bitline, precharged before read  |
+| VDD    | supply                                |
+| VSS    | ground                                |
+
+Every cell is either a tile or a block. A tile is drawn once and placed by abutment with its mirror images, and it gets a LEF. A block is assembled from tiles and primitives. The library holds the cells below.
+
+| cell             | kind  | schematic                      |
+| ---------------- | ----- | ------------------------------ |
+| `bitcell_asym6t` | tile  | drawn in `xschem/`             |
+| `strap_bitcell`  | tile  | drawn in `xschem/`             |
+| `bitcell_quad`   | block | typed out by its generator     |
+
+The built views are written under `build/`, which is never committed.
+
+| view      | folder         | written for                |
+| --------- | -------------- | -------------------------- |
+| layout    | `build/gds/`   | every cell in `cells/`     |
+| abstract  | `build/lef/`   | every tile                 |
+| netlist   | `build/spice/` | every schematic            |
+
+## 2. Tools
+
+The library runs on Python 3.11 with the packages below, pinned in `pyproject.toml`. Every pin is served by PyPI as named.
+
+| package | version |
+| ------- | ------- |
+| klayout | 0.30.12 |
+| numpy   | 2.4.6   |
+| scipy   | 1.17.1  |
+| gdstk   | 1.0.3   |
+| PyYAML  | 6.0.3   |
+| pytest  | 9.2.0   |
+
+The netlists, extraction and sign-off use the tools below, which must be on `PATH`. The sky130A PDK is expected under `$PDK_ROOT`.
+
+| tool    | version |
+| ------- | ------- |
+| xschem  | 3.4     |
+| ngspice | 45      |
+| Magic   | 8.3     |
+| Netgen  | 1.5     |
+| KLayout | 0.30    |
+
+The sign-off command `signoff` is needed by the project but is not shipped with it.
+
+## 3. Build and test
+
+Every view is set up and built from the repository root with one command.
+
+```
+pip install -e '.[test]' && make
+```
+
+The tests are run with the following command.
+
+```
+make test
+```
+
+## 4. Sign-off
+
+Sign-off is the run of `signoff run signoff/sram.toml` on the built views. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are still open are listed in `signoff/pending`, and a run that fails only on those ends with `SIGNOFF OPEN`.
