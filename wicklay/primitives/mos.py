@@ -28,6 +28,7 @@ class Device:
     columns: list = field(default_factory=list)
     contact_rows: list = field(default_factory=list)
     gate_contact: tuple = None
+    tap: tuple = None
 
 
 def read(entry, where="mos"):
@@ -97,10 +98,26 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
                    centre + half, shape.contact_rows[-1] + half + li_over)
         if index < size["fingers"]:
             gate = tech.snap(centre + half + GATE_SPACE)
-            shape.gates.append((gate, gate + size["l"]))
+            shape.gates.append((gate, tech.snap(gate + size["l"])))
             canvas.box("poly", gate, bottom - tech.rule("poly.8"), gate + size["l"], top + tech.rule("poly.8"))
     if size["mirror"]:
         shape.columns.reverse()
+
+    # Body tap beside the last column, across the full device width
+    if size["tap"]:
+        tap_left = tech.snap(right + tech.rule("difftap.3"))
+        tap_right = tech.snap(tap_left + CONTACT + 2 * tech.rule("licon.5a"))
+        canvas.box("tap", tap_left, bottom, tap_right, top)
+        body = "psdm" if size["type"] == "nfet" else "nsdm"
+        if implant:
+            around = tech.rule("nsd.5a")
+            canvas.box(body, tap_left - around, bottom - around, tap_right + around, top + around)
+        centre = tech.snap((tap_left + tap_right) / 2)
+        for row in shape.contact_rows:
+            canvas.licon(centre, row)
+        canvas.box("li1", centre - half, shape.contact_rows[0] - half - tech.rule("li.5"),
+                   centre + half, shape.contact_rows[-1] + half + tech.rule("li.5"))
+        shape.tap = (tap_left, bottom, tap_right, top)
 
     # Gate contact beyond the diffusion, joined by a poly bar over every finger
     if size["gate_contact"] != "none":
