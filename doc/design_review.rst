@@ -1,0 +1,214 @@
+=============
+Design review
+=============
+
+The plan was reviewed once, before any design work, by reviewers who were
+given only the requirements and the plan. They worked concrete cases through
+it and reported only faults that they could show. Most cases were settled by
+ngspice runs of the first sizing at schematic level, and no layout, extraction
+or sign-off run was made for the review. Each finding is kept here with the
+fix that the project made and the test or run that covers it. A finding whose
+part is not built yet stays open, and its open item in ``signoff/pending`` is
+named.
+
+
+1. Findings on the plan
+=======================
+
+The seven findings of the design review of the plan are given in the table
+below. Figures are those of the first sizing at 1.8 V and 27 C unless
+another supply or temperature is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - A lone cell without taps fails Magic's full rules with nwell.4, LU.2
+       and LU.3 (diffusion over 15 um from a tap). Its PMOS bodies sit on an
+       unlabelled well net, so LVS writes no extracted netlist and no
+       testbench can run.
+     - serious
+     - The bitcell and the strap are tiles (``row = true``) with LEFs and the
+       project SITE ``wicklay_bitcell``. ``library.tap = "strap_bitcell"``
+       makes sign-off place the bitcell between straps and join the bodies.
+       The 2x2 block ``bitcell_quad`` holds the tile against its mirror
+       images in x and y.
+     - The drc, lvs, pex and lef checks of ``signoff run signoff/sram.toml``
+       on ``bitcell_asym6t``, ``strap_bitcell`` and ``bitcell_quad``. The own
+       pin-grid and tap checks are not built yet (``unbuilt:check:pin_grid``,
+       ``unbuilt:check:tap_distance``).
+   * - 2
+     - The area row reads the bounding box of every drawn layer (about
+       10.7 um2 with shared edge contacts and n-well enclosure), not the
+       pitch. Rules missing from the budget (0.235 um poly end at the x edge,
+       0.595 um for a poly contact between the diffusions) put the first
+       sizing at 7.9 to 8.0 um2, and a shrink to 7.0 um2 leaves 144 mV of
+       write-1 margin at fs.
+     - serious
+     - Every shape of the bitcell lies inside its LEF outline, so the box
+       that sign-off reads for the area row is the pitch. The drawn first
+       sizing is 1.615 x 5.96 um (9.63 um2), which is above the limit of
+       7 um2. The area row is therefore not met and stays open until the
+       area study, a later part (the plan, Section 11, step 3).
+     - The own outline check ``python -m wicklay check``
+       (``wicklay/checks/outline.py``) and its tests in ``tests/``. The area
+       row stays open as ``sram:spec:bitcell_area``.
+   * - 3
+     - At fs the first sizing flips at WBL = 1.28 V at 1.8 V and at 1.66 V
+       at 1.75 V, and never at 1.70 V, at 1.65 V or at -40 C. A 20 ns write
+       at fs and 1.65 V stalls with Q at 0.60 V, so the droop pattern fails
+       every write of a 1.
+     - serious
+     - Open. The write testbench on the extracted cell, part of the bitcell
+       benches (the plan, Section 11, step 2), runs the write of a 1 at fs
+       and 1.65 V and at fs and -40 C, and the sizing study prefers a sizing
+       that writes there. The finding stays open in that part. The write
+       assist through the read port is not adopted because it turns RBL into
+       a write bitline.
+     - Write testbench on the extracted bitcell, not built yet
+       (``sram:spec:write_margin_1``).
+   * - 4
+     - PD2 at 0.42 um, the narrowest modelled width, still gives 263 mV of
+       read SNM at sf (limit 180 mV) and 263 mV as the least of 40 samples
+       at ss (limit 80 mV). A narrower PD2 stops ngspice, which is no catch.
+     - serious
+     - Open, in the bitcell benches (a later part). The fault patch narrows
+       PD2 to 0.42 um in the YAML and the schematic, and the design is not
+       weakened. While rows 2 and 5 hold, both fault entries stay open with
+       the figures reached.
+     - Fault ``narrow_read_pulldown`` against ``spec:read_snm`` and
+       ``spec:read_snm_mc``, not planted yet
+       (``unbuilt:fault:narrow_read_pulldown``).
+   * - 5
+     - Sized from the input, the inverted chain's second stage comes out at
+       0.1 um, which has no model. Clamped at 0.42 um, the read takes 0.36 to
+       0.45 ns at ss against the 3 ns limit, so row 4 passes.
+     - serious
+     - Open, in the periphery and read column (a later part). The chain is
+       sized from the load backwards, so an inverted f puts F^2 times Cg1 on
+       RBL (4.25 ns at ss for F = 16). This needs F above about 13, which the
+       extracted F must confirm. A chain-ratio check is a second fault entry.
+     - Fault ``chain_ratio_inverted`` against ``spec:read_delay`` and the
+       chain-ratio check, not planted yet
+       (``unbuilt:fault:chain_ratio_inverted``).
+   * - 6
+     - Magic extracts ``diode_pw2nd_05v5`` with its anode on the substrate,
+       so a series diode on WBL fails LVS. The 0.6 to 1.2 V swing misses the
+       write thresholds at every extreme corner (0.58 V and 1.29 V needed),
+       and the diode drop at the needed current is nearer 0.75 V.
+     - serious
+     - Open, in the energy-recovery driver (a later part). Both diodes are
+       ``diode_pd2nw_05v5``, each in its own n-well. The clock levels follow
+       from the measured drop and flip points, every write is checked to
+       flip Q, and the energy is compared once with a second simulation that
+       adds ``sky130_fd_pr__pnp_05v5``.
+     - LVS of ``er_write_driver`` and the energy testbench, not built yet
+       (``unbuilt:cell:er_write_driver``, ``unbuilt:bench:energy``).
+   * - 7
+     - The first CI budget (45 min on 8 cores, 30 of them simulation) becomes
+       75 to 135 min on 2 cores. Each ngspice run spends about 4 s loading
+       models, the schematic 8x8 pattern alone takes 34 s at ss, and the
+       faults run in waves of one core each.
+     - serious
+     - The budget is 90 core-minutes, kept from measured runs. Each fault
+       names one cell, the arrays are extracted with capacitance only, and
+       the pattern uses the shortest cycle that the drivers allow.
+     - One timed run of ``taskset -c 0,1 .ci/run`` at every step, recorded in
+       Section 2.
+
+
+2. CI stage times
+=================
+
+CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
+of wall time on 2 cores. The table below holds the stage times that
+``.ci/run`` prints for one timed run of ``taskset -c 0,1 .ci/run`` on 2 cores.
+Its time cells are to be filled with the measured figures of that run before
+this step lands.
+
+=======  =================================================  ==============
+stage    runs                                               time (s)
+=======  =================================================  ==============
+install  apt-get, tool check, ``pip install -e '.[test]'``  to be measured
+build    ``make all``                                       to be measured
+test     ``make test``                                      to be measured
+check    ``make check``                                     to be measured
+signoff  ``signoff run signoff/sram.toml``                  to be measured
+total                                                       to be measured
+=======  =================================================  ==============
+
+
+3. Later review of the plan and the specification
+=================================================
+
+A later review read the plan and the specification again for cases that no
+row or check would catch. These cases were found by reading, and nothing was
+simulated for them. Each is a rule for a part that is not built yet, as given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 20 12
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - The 16x16 macro is never simulated, and its Liberty has no timing
+       source. A read of 0 leaves RBL low, and the macro's control could
+       raise the next RWL before precharge ends and flip a stored 1, while
+       LVS and every row pass. ``wicklay liberty`` reads only GDS and YAML.
+     - serious
+     - The macro gets a write-and-read pattern testbench through its clocked
+       pins on the extracted (possibly trimmed) macro, which fails on any
+       wrong bit. Its Liberty is fed from per-corner simulations of the
+       macro.
+     - Macro pattern testbench and per-corner Liberty
+       (``unbuilt:cell:sram_16x16``, ``unbuilt:view:macro_liberty``).
+     - not built yet
+   * - 2
+     - The pattern test can pass without any write of Q to 1 flipping a
+       cell, because it runs 16 cycles over 8 rows with no preset and
+       compares only reads.
+     - serious
+     - Every cell is preset to the complement of its first write, and each
+       row mixes both data values. Any write that does not flip Q counts as
+       an error. The droop stays low during writes of both values.
+     - Pattern testbenches with and without droop (``sram:spec:pattern``,
+       ``unbuilt:bench:pattern_droop``).
+     - not built yet
+   * - 3
+     - Array rows mean words to the user but bitlines to the tiler. Bitlines
+       run along x in a tile row, so the tiler's rows are bit positions and
+       its columns are words, and an 8x16 array could be drawn with words
+       and bits swapped.
+     - moderate
+     - YAML ``rows`` are word lines and ``columns`` are bits, mapped to the
+       tile axes in one place of the tiler.
+     - A listed 8x16 array whose pin counts are checked against its
+       Verilog (``unbuilt:primitive:tiler``).
+     - not built yet
+   * - 4
+     - The tap-distance check accepts points up to 1.41 times too far,
+       because taps sized by a square reach 1.41 times the distance on the
+       diagonal. A corner 9.9 um by 9.9 um from a tap passes with
+       ``tap_pitch`` 10 um.
+     - moderate
+     - The taps are expanded by a many-sided polygon inscribed in a circle
+       of the set radius.
+     - A test case of the tap-distance check just past the limit on the
+       diagonal (``unbuilt:check:tap_distance``).
+     - not built yet
+
+The 2x2 block ``bitcell_quad`` that is built now already follows the tile
+axes of case 3. Its word lines (``WWL0``, ``WWL1``, ``RWL0``, ``RWL1``) run
+along y and its bitlines (``WBL0``, ``WBL1``, ``RBL0``, ``RBL1``) along x.

@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# test_bitcell.py  bitcell geometry against its YAML sizes
+# ---------------------------------------------------------------------------
+
+import pytest
+import yaml
+
+from support import build, channels, edit, labels, microns, open_gds, region
+
+NAME = "bitcell_asym6t"
+ROLES = ("AW", "PD1", "PU1", "PU2", "PD2", "AR")
+
+# Sizes with no two devices alike, so that a swapped gate is caught
+DISTINCT = {
+    "PU1": {"type": "pfet", "w": 0.50, "l": 0.18},
+    "PD1": {"type": "nfet", "w": 0.44, "l": 0.45},
+    "PU2": {"type": "pfet", "w": 0.46, "l": 0.55},
+    "PD2": {"type": "nfet", "w": 1.30, "l": 0.17},
+    "AW":  {"type": "nfet", "w": 1.28, "l": 0.16},
+    "AR":  {"type": "nfet", "w": 0.48, "l": 0.20},
+}
+
+# Read-gate column terms of bitcell.plan, in um
+HALF_CONTACT = 0.085
+GATE_SPACE   = 0.055
+EDGE         = 0.18
+
+
+def size(path):
+    box = open_gds(path).dbbox()
+    return box.width(), box.height()
+
+
+def gates_by_role(cell):
+    """Channels split into bands by the nwell, then taken left to right or upwards."""
+    nwell = microns(cell, region(cell, "nwell").bbox())
+    found = channels(cell)
+    below = sorted((box for box in found if box.top <= nwell.bottom), key=lambda box: box.left)
+    inside = sorted((box for box in found if nwell.bottom <= box.bottom and box.top <= nwell.top),
+                    key=lambda box: box.bottom)
+    above = sorted((box for box in found if box.bottom >= nwell.top), key=lambda box: box.left)
+    assert (len(below), len(inside), len(above)) == (2, 2, 2)
+    return dict(zip(("AW", "PD1"), below)) | dict(zip(("PU1", "PU2"), inside)) | dict(zip(("PD2", "AR"), above))
+
+
+def qb_column(path):
+    (x, _), = labels(open_gds(path))["QB"]
+    return x
+
+
+@pytest.fixture
+def reference(sandbox):
+    return build(sandbox, NAME)
+
+# ---------------------------------------------------------------------------
+# Tile size
+# ---------------------------------------------------------------------------
+
+
+def test_aw_width_raises_height(sandbox, reference):
+    width, height = size(reference)
+    edit(sandbox, NAME, "devices.AW.w", 1.36)
+    new_width, new_height = size(build(sandbox, NAME))
+    assert new_height == pytest.approx(height + 0.10, abs=1e-6)
+    assert new_width == pytest.approx(width, abs=1e-6)
+
+
+def test_pd1_length_widens_cell(sandbox, reference):
+    width, height = size(reference)
+    edit(sandbox, NAME, "devices.PD1.l", 0.60)
+    new_width, new_height = size(build(sandbox, NAME))
+    assert new_width == pytest.approx(width + 0.10, abs=1e-6)
+    assert new_height == pytest.approx(height, abs=1e-6)
+
+
+def test_pu2_length_moves_qb_column(sandbox, reference):
+    column = qb_column(reference)
+    edit(sandbox, NAME, "devices.PU2.l", 0.52)
+    assert qb_column(build(sandbox, NAME)) == pytest.approx(column + 0.02, abs=1e-6)
+
+
+# A short step leaves the PD1 gate term (jog_a + poly.4 + l_PD1 = 1.295 um)
+# in charge of the width, so the cell keeps its width.
+def test_pu2_length_small_step_keeps_width(sandbox, reference):
+    width, _ = size(reference)
+    edit(sandbox, NAME, "devices.PU2.l", 0.52)
+    new_width, _ = size(build(sandbox, NAME))
+    assert new_width == pytest.approx(width, abs=1e-6)
+
+
+# Past 0.545 um the AR gate beyond the QB column sets the width:
+# qb + contact/2 + licon.11 + l_AR + licon.11 + contact/2 + edge column.
+def test_pu2_length_large_step_widens_through_qb_column(sandbox, reference):
+    width, _ = size(reference)
+    edit(sandbox, NAME, "devices.PU2.l", 0.60)
+    path = build(sandbox, NAME)
+    qb = qb_column(path)
+    new_width, _ = size(path)
+    expected = qb + HALF_CONTACT + GATE_SPACE + 0.15 + GATE_SPACE + HALF_CONTACT + EDGE
+    assert qb == pytest.approx(1.06, abs=1e-6)
+    assert new_width == pytest.approx(expected, abs=1e-6)
+    assert new_width == pytest.approx(width + 0.055, abs=1e-6)
+
+# ---------------------------------------------------------------------------
+# Gate sizes
+# ---------------------------------------------------------------------------
+
+
+def test_six_gates(built):
+    assert len(channels(open_gds(built / "gds" / f"{NAME}.gds"))) == 6
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_gate_matches_description(built, repo, role):
+    sizes = yaml.safe_load((repo / "cells" / f"{NAME}.yaml").read_text())["devices"][role]
+    gate = gates_by_role(open_gds(built / "gds" / f"{NAME}.gds"))[role]
+    assert gate.height() == pytest.approx(sizes["w"], abs=1e-6)
+    assert gate.width() == pytest.approx(sizes["l"], abs=1e-6)
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_gate_matches_distinct_sizes(sandbox, role):
+    edit(sandbox, NAME, "devices", DISTINCT)
+    gate = gates_by_role(open_gds(build(sandbox, NAME)))[role]
+    assert gate.height() == pytest.approx(DISTINCT[role]["w"], abs=1e-6)
+    assert gate.width() == pytest.approx(DISTINCT[role]["l"], abs=1e-6)
