@@ -91,6 +91,13 @@ def region(cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def pitch(cell):
+    """The tiling pitch: the box of the boundary layer, which shared contacts may cross."""
+    box = region(cell, "boundary").bbox()
+    assert not box.empty(), "no boundary drawn"
+    return microns(cell, box)
+
+
 def microns(cell, box):
     return box.to_dtype(cell.layout().dbu)
 

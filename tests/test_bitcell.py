@@ -5,7 +5,7 @@
 import pytest
 import yaml
 
-from support import build, channels, edit, labels, microns, open_gds, region
+from support import build, channels, edit, labels, microns, open_gds, pitch, region
 
 NAME = "bitcell_asym6t"
 ROLES = ("AW", "PD1", "PU1", "PU2", "PD2", "AR")
@@ -23,11 +23,10 @@ DISTINCT = {
 # Read-gate column terms of bitcell.plan, in um
 HALF_CONTACT = 0.085
 GATE_SPACE   = 0.055
-EDGE         = 0.18
 
 
 def size(path):
-    box = open_gds(path).dbbox()
+    box = pitch(open_gds(path))
     return box.width(), box.height()
 
 
@@ -79,7 +78,7 @@ def test_pu2_length_moves_qb_column(sandbox, reference):
     assert qb_column(build(sandbox, NAME)) == pytest.approx(column + 0.02, abs=1e-6)
 
 
-# A short step leaves the PD1 gate term (jog_a + poly.4 + l_PD1 = 1.295 um)
+# A short step leaves the PD1 gate term (jog_a + poly.4 + l_PD1 = 1.115 um)
 # in charge of the width, so the cell keeps its width.
 def test_pu2_length_small_step_keeps_width(sandbox, reference):
     width, _ = size(reference)
@@ -89,15 +88,15 @@ def test_pu2_length_small_step_keeps_width(sandbox, reference):
 
 
 # Past 0.545 um the AR gate beyond the QB column sets the width:
-# qb + contact/2 + licon.11 + l_AR + licon.11 + contact/2 + edge column.
+# qb + contact/2 + licon.11 + l_AR + licon.11 + half the shared side contact.
 def test_pu2_length_large_step_widens_through_qb_column(sandbox, reference):
     width, _ = size(reference)
     edit(sandbox, NAME, "devices.PU2.l", 0.60)
     path = build(sandbox, NAME)
     qb = qb_column(path)
     new_width, _ = size(path)
-    expected = qb + HALF_CONTACT + GATE_SPACE + 0.15 + GATE_SPACE + HALF_CONTACT + EDGE
-    assert qb == pytest.approx(1.06, abs=1e-6)
+    expected = qb + HALF_CONTACT + GATE_SPACE + 0.15 + GATE_SPACE + HALF_CONTACT
+    assert qb == pytest.approx(0.88, abs=1e-6)
     assert new_width == pytest.approx(expected, abs=1e-6)
     assert new_width == pytest.approx(width + 0.055, abs=1e-6)
 
@@ -124,3 +123,23 @@ def test_gate_matches_distinct_sizes(sandbox, role):
     gate = gates_by_role(open_gds(build(sandbox, NAME)))[role]
     assert gate.height() == pytest.approx(DISTINCT[role]["w"], abs=1e-6)
     assert gate.width() == pytest.approx(DISTINCT[role]["l"], abs=1e-6)
+
+# ---------------------------------------------------------------------------
+# Area budget by hand
+# ---------------------------------------------------------------------------
+
+# Each term is a rule value or a YAML size, summed by hand in the study's
+# budget table: half side contact, licon.11, AW, poly.7, poly.4, PD1, licon.11,
+# half side contact along x; half word-line contact, licon.14, AW, licon.14,
+# contact, licon.9 + psdm.5a, PU1, difftap.3, PU2, licon.9 + psdm.5a, contact,
+# licon.14, PD2, licon.14, half word-line contact along y.
+HAND_WIDTH = 0.085 + 0.055 + 0.15 + 0.25 + 0.075 + 0.50 + 0.055 + 0.085
+HAND_HEIGHT = (0.085 + 0.19 + 1.26 + 0.19 + 0.17 + 0.235 + 0.42 + 0.27 + 0.42
+               + 0.235 + 0.17 + 0.19 + 1.26 + 0.19 + 0.085)
+
+
+def test_pitch_matches_hand_budget(built):
+    box = pitch(open_gds(built / "gds" / f"{NAME}.gds"))
+    assert box.width() == pytest.approx(HAND_WIDTH, abs=1e-6)
+    assert box.height() == pytest.approx(HAND_HEIGHT, abs=1e-6)
+    assert box.width() * box.height() == pytest.approx(6.7393, abs=1e-4)

@@ -132,9 +132,6 @@ def test_unknown_decap_key(sandbox):
     refused(sandbox, STRAP, r"decap: unknown key colour")
 
 
-@pytest.mark.xfail(strict=True, reason="description.device checks that type, w and l are present "
-                                       "but never rejects other keys, so a bitcell device with a "
-                                       "stray key is drawn as if the key were not there")
 def test_unknown_device_key(sandbox):
     edit(sandbox, TILE, "devices.PU1.colour", "red")
     refused(sandbox, TILE, r"devices\.PU1: unknown key colour")

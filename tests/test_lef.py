@@ -4,7 +4,7 @@
 
 import pytest
 
-from support import lef_sizes, open_gds
+from support import lef_sizes, open_gds, pitch
 from wicklay.__main__ import generate
 from wicklay.views import lef
 
@@ -25,8 +25,8 @@ def test_written_for_row_cells_only(built):
 
 
 @pytest.mark.parametrize("name", TILES)
-def test_size_is_drawn_box(built, name):
-    box = open_gds(built / "gds" / f"{name}.gds").dbbox()
+def test_size_is_boundary(built, name):
+    box = pitch(open_gds(built / "gds" / f"{name}.gds"))
     width, height = macro_size(built, name)
     assert (box.left, box.bottom) == pytest.approx((0, 0), abs=1e-6)
     assert (box.right, box.top) == pytest.approx((width, height), abs=1e-6)

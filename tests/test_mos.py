@@ -76,17 +76,13 @@ def test_fingers_set_gates_and_columns(fingers):
 # ---------------------------------------------------------------------------
 
 # Rows fit when w >= 2 x licon.5a + licon.1 + (rows - 1) x (licon.1 + licon.2)
-FLOOR_HAZARD = pytest.mark.xfail(strict=True, reason="contact_rows floors a float quotient, so a "
-                                                     "diffusion that holds one more row exactly "
-                                                     "gets one row fewer")
-
 
 @pytest.mark.parametrize("w, rows", [
     (0.42, 1),
     (0.585, 1),
-    pytest.param(0.59, 2, marks=FLOOR_HAZARD),
+    (0.59, 2),
     (0.60, 2),
-    pytest.param(1.27, 4, marks=FLOOR_HAZARD),
+    (1.27, 4),
     (1.28, 4),
 ])
 def test_contact_rows_fill_diffusion(w, rows):
@@ -143,8 +139,6 @@ def test_mirror_keeps_drawn_shapes():
         assert (shapes(plain, name) ^ shapes(mirrored, name)).is_empty()
 
 
-@pytest.mark.xfail(strict=True, reason="mirror reverses the column list but the tap is always drawn "
-                                       "on the right, so a mirrored device has it beside its first column")
 def test_mirror_keeps_tap_beside_last_column():
     canvas, shape = draw(fingers=3, mirror=True, tap=True)
     tap = box(canvas, "tap")
@@ -171,8 +165,6 @@ def test_tap_spans_diffusion_height(kind):
     assert not tap.overlaps(diffusion)
 
 
-@pytest.mark.xfail(strict=True, reason="the nwell is drawn around the p-diffusion only, so the "
-                                       "n-tap of a pfet lies outside the well it should tie")
 def test_pfet_tap_inside_nwell():
     canvas, _ = draw(type="pfet", tap=True)
     tap = shapes(canvas, "tap")

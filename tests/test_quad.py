@@ -8,7 +8,7 @@ from collections import Counter
 import pytest
 import yaml
 
-from support import labels, open_gds, pin_order
+from support import labels, open_gds, pin_order, pitch
 from wicklay.__main__ import generate
 from wicklay.cells import quad
 
@@ -29,7 +29,7 @@ def netlist(repo):
 
 
 def tile_box(built, name):
-    return open_gds(built / "gds" / f"{name}.gds").dbbox()
+    return pitch(open_gds(built / "gds" / f"{name}.gds"))
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -47,15 +47,15 @@ def test_instances(block):
 
 def test_size(block, built):
     tile, strap = tile_box(built, TILE), tile_box(built, STRAP)
-    box = block.dbbox()
+    box = pitch(block)
     assert (box.left, box.bottom) == pytest.approx((0, 0), abs=1e-6)
     assert box.height() == pytest.approx(2 * tile.height(), abs=1e-6)
     assert box.width() == pytest.approx(2 * strap.width() + 2 * tile.width(), abs=1e-6)
 
 
-def test_canvas_size_is_drawn_box(block, repo):
+def test_canvas_size_is_pitch(block, repo):
     _, canvas = generate(NAME, repo)
-    box = block.dbbox()
+    box = pitch(block)
     assert canvas.size == pytest.approx((box.width(), box.height()), abs=1e-6)
 
 

@@ -5,7 +5,7 @@
 import pytest
 import yaml
 
-from support import build, channels, edit, open_gds
+from support import build, channels, edit, open_gds, pitch
 
 NAME = "strap_bitcell"
 TILE = "bitcell_asym6t"
@@ -37,11 +37,11 @@ def test_decap_fingers_add_gates(sandbox):
 
 
 def test_height_equals_bitcell(built):
-    assert gds(built, NAME).dbbox().height() == pytest.approx(gds(built, TILE).dbbox().height(), abs=1e-6)
+    assert pitch(gds(built, NAME)).height() == pytest.approx(pitch(gds(built, TILE)).height(), abs=1e-6)
 
 
 def test_height_follows_bitcell(sandbox):
     edit(sandbox, TILE, "devices.AW.w", 1.36)
-    strap = open_gds(build(sandbox, NAME)).dbbox()
-    tile = open_gds(build(sandbox, TILE)).dbbox()
+    strap = pitch(open_gds(build(sandbox, NAME)))
+    tile = pitch(open_gds(build(sandbox, TILE)))
     assert strap.height() == pytest.approx(tile.height(), abs=1e-6)

@@ -31,7 +31,7 @@ def load(path):
 
 
 def require(entry, keys, where):
-    """The keys must all be there, and no other key may be."""
+    """The keys must all be there."""
     missing = [key for key in keys if key not in entry]
     if missing:
         raise DescriptionError(f"{where}: missing {', '.join(missing)}")
@@ -54,11 +54,12 @@ def length(value, where, least):
     return float(value)
 
 
-def device(entry, where, kind=None):
+def device(entry, where, kind=None, extra=()):
     """A MOS device entry: type, w and l, with the kit's least modelled sizes."""
     if not isinstance(entry, dict):
         raise DescriptionError(f"{where}: a device is a mapping of keys")
     require(entry, ["type", "w", "l"], where)
+    allow(entry, ["type", "w", "l", *extra], where)
     if entry["type"] not in tech.DEVICES:
         raise DescriptionError(f"{where}: unknown device type {entry['type']!r} (known: {', '.join(tech.DEVICES)})")
     if kind and entry["type"] != kind:

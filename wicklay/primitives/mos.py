@@ -35,7 +35,7 @@ def read(entry, where="mos"):
     if not isinstance(entry, dict):
         raise DescriptionError(f"{where}: a device is a mapping of keys")
     allow(entry, KEYS, where)
-    size = device(entry, where)
+    size = device(entry, where, extra=KEYS[3:])
     fingers = entry.get("fingers", 1)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise DescriptionError(f"{where}.fingers: {fingers!r} is not a whole number of at least 1")
@@ -54,7 +54,8 @@ def read(entry, where="mos"):
 def contact_rows(bottom, top):
     """Contact centres that fit in a diffusion strip from bottom to top."""
     room = top - bottom - 2 * ENCLOSURE
-    count = max(1, int((room - CONTACT) // CONTACT_PITCH) + 1)
+    # Rounded first, because a row that fits exactly must not be lost to a float floor
+    count = max(1, int(round((room - CONTACT) / CONTACT_PITCH, 6)) + 1)
     span = (count - 1) * CONTACT_PITCH
     middle = (bottom + top) / 2
     return [tech.snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
@@ -103,15 +104,24 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
     if size["mirror"]:
         shape.columns.reverse()
 
-    # Body tap beside the last column, across the full device width
+    # Body tap beside the last column, across the full device width. A
+    # mirrored device has its last column on the left.
     if size["tap"]:
-        tap_left = tech.snap(right + tech.rule("difftap.3"))
-        tap_right = tech.snap(tap_left + CONTACT + 2 * tech.rule("licon.5a"))
+        tap_width = CONTACT + 2 * tech.rule("licon.5a")
+        if size["mirror"]:
+            tap_right = tech.snap(x - tech.rule("difftap.3"))
+            tap_left = tech.snap(tap_right - tap_width)
+        else:
+            tap_left = tech.snap(right + tech.rule("difftap.3"))
+            tap_right = tech.snap(tap_left + tap_width)
         canvas.box("tap", tap_left, bottom, tap_right, top)
         body = "psdm" if size["type"] == "nfet" else "nsdm"
         if implant:
             around = tech.rule("nsd.5a")
             canvas.box(body, tap_left - around, bottom - around, tap_right + around, top + around)
+        if kind["well"]:
+            around = tech.rule("difftap.10")
+            canvas.box(kind["well"], tap_left - around, bottom - around, tap_right + around, top + around)
         centre = tech.snap((tap_left + tap_right) / 2)
         for row in shape.contact_rows:
             canvas.licon(centre, row)

@@ -47,7 +47,8 @@ def draw(entry, root, layout=None):
     W = tech.snap(device_width + 2 * MARGIN)
     left, right = MARGIN, tech.snap(W - MARGIN)
     centre = tech.snap(W / 2)
-    bar = tech.snap(tech.rule("m1.2") + BAR / 2)
+    # The bar keeps m1.2 from the side pads that the tiles share across the side
+    bar = tech.snap(bitcell.PAD_X + tech.rule("m1.2") + BAR / 2)
 
     # Wells and implants
     cap = tech.snap(TAP_EDGE + TAP_HEIGHT + tech.rule("nsd.5a"))

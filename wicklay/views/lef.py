@@ -32,8 +32,12 @@ def macro(canvas, obstructions=("li1",)):
             lines.append(f"      LAYER {layer} ;")
             lines += [f"        RECT {' '.join(number(value) for value in rect)} ;" for rect in by_layer[layer]]
         lines += ["    END", f"  END {net}"]
+    # Obstructions cover the whole layer, shared contacts past the sides too
     lines.append("  OBS")
     for layer in obstructions:
-        lines += [f"    LAYER {layer} ;", f"      RECT 0 0 {number(width)} {number(height)} ;"]
+        box = canvas.region(layer).bbox().to_dtype(canvas.layout.dbu)
+        left, bottom = min(box.left, 0), min(box.bottom, 0)
+        right, top = max(box.right, width), max(box.top, height)
+        lines += [f"    LAYER {layer} ;", f"      RECT {number(left)} {number(bottom)} {number(right)} {number(top)} ;"]
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
