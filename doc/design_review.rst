@@ -51,14 +51,19 @@ another supply or temperature is named.
        sizing at 7.9 to 8.0 um2, and a shrink to 7.0 um2 leaves 144 mV of
        write-1 margin at fs.
      - serious
-     - Every shape of the bitcell lies inside its LEF outline, so the box
-       that sign-off reads for the area row is the pitch. The drawn first
-       sizing is 1.615 x 5.96 um (9.63 um2), which is above the limit of
-       7 um2. The area row is therefore not met and stays open until the
-       area study, a later part (the plan, Section 11, step 3).
-     - The own outline check ``python -m wicklay check``
-       (``wicklay/checks/outline.py``) and its tests in ``tests/``. The area
-       row stays open as ``sram:spec:bitcell_area``.
+     - The bitcell is drawn at a pitch of 1.255 x 5.37 um (6.74 um2), with
+       the side and word-line contacts shared with its mirrored neighbours
+       and the cross-coupling contacts beside the n-well. The poly ends and
+       contact spacings that the plan's budget missed are in the budget of
+       the bitcell layout study. The shared contacts make the drawn box
+       1.515 x 5.74 um (8.70 um2), which is what the spec row of
+       ``signoff`` reads, so the row stays open with a 'tool:' reason that
+       gives both figures, and the own pitch check stands in. The write
+       margin of this sizing is judged by the bitcell benches, a later part.
+     - The lvs figure ``bitcell_asym6t.area_um2`` of ``signoff`` (6.7393),
+       the own pitch check ``python -m wicklay check`` with its tests, and
+       DRC and LVS of ``bitcell_quad``. Open item
+       ``sram:spec:bitcell_area`` (tool).
    * - 3
      - At fs the first sizing flips at WBL = 1.28 V at 1.8 V and at 1.66 V
        at 1.75 V, and never at 1.70 V, at 1.65 V or at -40 C. A 20 ns write
