@@ -133,20 +133,22 @@ another supply or temperature is named.
 
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
-``.ci/run`` prints for one timed run of ``taskset -c 0,1 .ci/run`` on 2 cores.
-Its time cells are to be filled with the measured figures of that run before
-this step lands.
+``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
+clone of commit ``aff5bc4`` with an empty HOME, on 2 cores.
 
-=======  =================================================  ==============
+=======  =================================================  ========
 stage    runs                                               time (s)
-=======  =================================================  ==============
-install  apt-get, tool check, ``pip install -e '.[test]'``  to be measured
-build    ``make all``                                       to be measured
-test     ``make test``                                      to be measured
-check    ``make check``                                     to be measured
-signoff  ``signoff run signoff/sram.toml``                  to be measured
-total                                                       to be measured
-=======  =================================================  ==============
+=======  =================================================  ========
+install  apt-get, tool check, ``pip install -e '.[test]'``  9
+build    ``make all``                                       below 1
+test     ``make test`` (154 tests)                          2
+check    ``make check``                                     below 1
+signoff  ``signoff run signoff/sram.toml``                  13
+total    wall time, 26.5 s of processor time                24
+=======  =================================================  ========
+
+The run used 0.44 of the 90 core-minutes. No bench runs yet, so the
+simulation share of the budget is still unmeasured.
 
 
 3. Later review of the plan and the specification
