@@ -10,17 +10,15 @@ from wicklay.tech import sky130 as tech
 
 ROLES = {"PU1": "pfet", "PD1": "nfet", "PU2": "pfet", "PD2": "nfet", "AW": "nfet", "AR": "nfet"}
 
-CONTACT = tech.rule("licon.1")
 GATE_SPACE = tech.rule("licon.11")
 POLY_CONTACT_SPACE = tech.rule("licon.14")
 EXTENSION = tech.rule("poly.7")
 ENDCAP = tech.rule("poly.8")
-POLY_SPACE = tech.rule("poly.2")
 POLY_TO_DIFF = tech.rule("poly.4")
 NWELL_TO_NDIFF = tech.rule("difftap.9")
-NWELL_OVER_PDIFF = tech.rule("difftap.8")
 # Magic's licon.9 + psdm.5a: a poly contact keeps this from p-diffusion
 POLY_CONTACT_TO_PDIFF = tech.rule("licon.9") + tech.rule("nsd.5a")
+
 
 @dataclass
 class Plan:
