@@ -61,6 +61,12 @@ def contact_rows(bottom, top):
     return [tech.snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
 
 
+def length(size):
+    """Diffusion length along x: end contacts and every finger."""
+    finger_pitch = CONTACT + 2 * GATE_SPACE + size["l"]
+    return ENCLOSURE + CONTACT + size.get("fingers", 1) * finger_pitch + ENCLOSURE
+
+
 def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
     """Draw one device with its gates along y, fingers along x, from (x, y).
 
@@ -71,9 +77,8 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
     size = read(entry, where)
     half = CONTACT / 2
     finger_pitch = CONTACT + 2 * GATE_SPACE + size["l"]
-    span = ENCLOSURE + CONTACT + size["fingers"] * finger_pitch + ENCLOSURE
     bottom, top = y, tech.snap(y + size["w"])
-    right = tech.snap(x + span)
+    right = tech.snap(x + length(size))
     shape = Device(size["type"], size["w"], size["l"], size["fingers"])
     shape.diffusion = (x, bottom, right, top)
     canvas.box("diff", x, bottom, right, top)

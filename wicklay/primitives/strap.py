@@ -42,9 +42,7 @@ def draw(entry, root, layout=None):
     H = tile.height
 
     # Decap sets the width; taps share its span
-    device_width = (mos.ENCLOSURE * 2 + CONTACT
-                    + decap.get("fingers", 1) * (CONTACT + 2 * mos.GATE_SPACE + decap["l"]))
-    W = tech.snap(device_width + 2 * MARGIN)
+    W = tech.snap(mos.length(decap) + 2 * MARGIN)
     left, right = MARGIN, tech.snap(W - MARGIN)
     centre = tech.snap(W / 2)
     # The bar keeps m1.2 from the side pads that the tiles share across the side
@@ -90,8 +88,7 @@ def draw(entry, root, layout=None):
     canvas.mcon(bar, first)
 
     # Supply wiring on met1 and met2
-    pad = tech.rule("via.1a") / 2 + tech.rule("via.5a")
-    canvas.box("met1", centre - BAR / 2, gate_y - half - tech.rule("m1.5"), centre + BAR / 2, tile.y_c + pad, "VDD")
+    canvas.box("met1", centre - BAR / 2, gate_y - half - tech.rule("m1.5"), centre + BAR / 2, tile.y_c + bitcell.PAD_Y, "VDD")
     # The bar runs side to side in y, so that straps stacked in a column share VSS
     canvas.box("met1", bar - BAR / 2, 0, bar + BAR / 2, H, "VSS")
     for row in (tile.y_q, tile.y_vssd):
