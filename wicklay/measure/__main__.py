@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# __main__.py  post scripts of the bitcell benches
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from wicklay.measure import butterfly, ncurve, retention
+from wicklay.measure.wrdata import MeasureError, column, read
+
+
+def only_block(path):
+    blocks = read(path)
+    if len(blocks) != 1:
+        raise MeasureError(f"{path}: {len(blocks)} tables, expected one")
+    return blocks[0]
+
+
+def snm(path):
+    state_0, state_1 = butterfly.block_lobes(only_block(path), path)
+    return {
+        "snm_mv": 1000 * min(state_0, state_1),
+        "lobe_q0_mv": 1000 * state_0,
+        "lobe_q1_mv": 1000 * state_1,
+    }
+
+
+def trip(path):
+    block = only_block(path)
+    return ncurve.trip(column(block, "v(xn.q)", path), column(block, "i(vn)", path))
+
+
+FIGURES = {
+    "butterfly": snm,
+    "retention": retention.figures,
+    "ncurve": trip,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wicklay.measure")
+    parser.add_argument("kind", choices=sorted(FIGURES))
+    parser.add_argument("table", type=Path, help="wrdata file, under $SIGNOFF_DIR when that is set")
+    arguments = parser.parse_args(argv)
+
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
+    try:
+        found = FIGURES[arguments.kind](path)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
