@@ -70,26 +70,35 @@ another supply or temperature is named.
        at fs and 1.65 V stalls with Q at 0.60 V, so the droop pattern fails
        every write of a 1.
      - serious
-     - Open. The write testbench on the extracted cell, part of the bitcell
-       benches (the plan, Section 11, step 2), runs the write of a 1 at fs
-       and 1.65 V and at fs and -40 C, and the sizing study prefers a sizing
-       that writes there. The finding stays open in that part. The write
+     - Open. The write testbench on the extracted cell confirms the finding.
+       At fs the write of a 1 has 513.7 mV of margin at 1.8 V and 27 C, and
+       never flips at 1.65 V, at -40 C, at both together or at 1.62 V and
+       -40 C. At ss and 1.65 V it has 175.3 mV. The sizing study (the plan,
+       Section 11, step 3) must find a sizing that writes there. The write
        assist through the read port is not adopted because it turns RBL into
        a write bitline.
-     - Write testbench on the extracted bitcell, not built yet
-       (``sram:spec:write_margin_1``).
+     - Write testbench ``benches/write.sp`` (rows ``write_margin_0`` and
+       ``write_margin_1``, met at 1.8 V and 27 C), and the points outside the
+       specification in the bitcell layout study, Section 6, from
+       ``signoff sim``. Open item ``unbuilt:study:crossings``.
    * - 4
      - PD2 at 0.42 um, the narrowest modelled width, still gives 263 mV of
        read SNM at sf (limit 180 mV) and 263 mV as the least of 40 samples
        at ss (limit 80 mV). A narrower PD2 stops ngspice, which is no catch.
      - serious
-     - Open, in the bitcell benches (a later part). The fault patch narrows
-       PD2 to 0.42 um in the YAML and the schematic, and the design is not
-       weakened. While rows 2 and 5 hold, both fault entries stay open with
-       the figures reached.
-     - Fault ``narrow_read_pulldown`` against ``spec:read_snm`` and
-       ``spec:read_snm_mc``, not planted yet
-       (``unbuilt:fault:narrow_read_pulldown``).
+     - Open. The design is not weakened. On the extracted cell the read SNM
+       at sf falls from 479.0 mV at 1.26 um to 400.1 mV at 0.82 um, the
+       narrowest PD2 that the generator draws beside the RBL and VSS
+       tracks, and on the schematic to 256.9 mV at 0.42 um. The least of 40
+       samples at ss is 438.2 mV at 0.82 um and 267.7 mV at 0.42 um on the
+       schematic. The fault patch narrows PD2 to 0.82 um in the YAML and the
+       schematic, so that LVS still matches and the fault runs report a
+       figure. Both entries stay open.
+     - Faults ``narrow_read_pulldown`` (``spec:read_snm``) and
+       ``narrow_read_pulldown_mc`` (``spec:read_snm_mc``), and the bitcell
+       layout study, Section 5. Open items
+       ``sram:faults:narrow_read_pulldown`` and
+       ``sram:faults:narrow_read_pulldown_mc``.
    * - 5
      - Sized from the input, the inverted chain's second stage comes out at
        0.1 um, which has no model. Clamped at 0.42 um, the read takes 0.36 to
