@@ -16,7 +16,7 @@ SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 
 SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all gds spice lef test check signoff clean
+.PHONY: all gds spice lef test check signoff figures clean
 
 all: gds lef spice
 
@@ -58,6 +58,18 @@ check: gds
 
 signoff: all
 	signoff run signoff/sram.toml
+
+# ---------------------------------------------------------------------------
+# Datasheet figures
+# ---------------------------------------------------------------------------
+# Drawn from the tt runs that the last sign-off left in its build folder.
+
+RUNS := $(BUILD)/signoff/sram/spec
+
+figures:
+	$(PYTHON) -m wicklay.views.plot --title "bitcell_asym6t, extracted, tt, 1.8 V, 27 C" \
+	  doc/figures/butterfly_tt.png \
+	  hold=$(RUNS)/hold/tt/butterfly.txt read=$(RUNS)/read/tt/butterfly.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -35,16 +35,17 @@ The built views are written under `build/`, which is never committed.
 
 ## 2. Tools
 
-The library runs on Python 3.11 with the packages below, pinned in `pyproject.toml`. Every pin is served by PyPI as named.
+The library runs on Python 3.11 with the packages below, pinned in `pyproject.toml`. Every pin is served by PyPI as named. matplotlib is needed only for the datasheet figures (the `plot` extra).
 
-| package | version |
-| ------- | ------- |
-| klayout | 0.30.12 |
-| numpy   | 2.4.6   |
-| scipy   | 1.17.1  |
-| gdstk   | 1.0.3   |
-| PyYAML  | 6.0.3   |
-| pytest  | 9.2.0   |
+| package    | version |
+| ---------- | ------- |
+| klayout    | 0.30.12 |
+| numpy      | 2.4.6   |
+| scipy      | 1.17.1  |
+| gdstk      | 1.0.3   |
+| PyYAML     | 6.0.3   |
+| pytest     | 9.2.0   |
+| matplotlib | 3.11.2  |
 
 The netlists, extraction and sign-off use the tools below, which must be on `PATH`. The sky130A PDK is expected under `$PDK_ROOT`.
 
@@ -63,7 +64,7 @@ The sign-off command `signoff` is needed by the project but is not shipped with 
 Every view is set up and built from the repository root with one command.
 
 ```
-pip install -e '.[test]' && make
+pip install -e '.[test,plot]' && make
 ```
 
 The tests are run with the following command.
@@ -72,6 +73,19 @@ The tests are run with the following command.
 make test
 ```
 
-## 4. Sign-off
+## 4. Testbenches
+
+The testbenches of the bitcell are plain ngspice decks in `benches/`. `signoff` runs them on the extracted cell at every corner of the specification, and the post script `python -m wicklay.measure` turns the tables that a deck writes into figures. They are listed in the table below.
+
+| testbench      | conditions                                   | figures                                    |
+| -------------- | -------------------------------------------- | ------------------------------------------ |
+| `hold.sp`      | both word lines low, bitlines at VDD         | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`       |
+| `read.sp`      | RWL and RBL at VDD, WWL low                  | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`       |
+| `write.sp`     | WWL at VDD, WBL ramped at 0.18 mV/ns         | `margin_w0_mv`, `margin_w1_mv`, `ncurve_*` |
+| `retention.sp` | hold, supply from 1.00 V down in 10 mV steps | `drv_mv`                                   |
+
+The datasheet is `doc/datasheet.rst`. Its figure is drawn by `make figures` from the tt runs of the last sign-off.
+
+## 5. Sign-off
 
 Sign-off is the run of `signoff run signoff/sram.toml` on the built views. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are still open are listed in `signoff/pending`, and a run that fails only on those ends with `SIGNOFF OPEN`.
