@@ -143,21 +143,25 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``aff5bc4`` with an empty HOME, on 2 cores.
+clone of commit ``39fb429`` with an empty HOME, on 2 cores. The clone had no
+``../shared`` beside it, so the lock check was not applicable in that run.
 
-=======  =================================================  ========
-stage    runs                                               time (s)
-=======  =================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test]'``  9
-build    ``make all``                                       below 1
-test     ``make test`` (154 tests)                          2
-check    ``make check``                                     below 1
-signoff  ``signoff run signoff/sram.toml``                  13
-total    wall time, 26.5 s of processor time                24
-=======  =================================================  ========
+=======  ======================================================  ========
+stage    runs                                                    time (s)
+=======  ======================================================  ========
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  7
+build    ``make all``                                            1
+test     ``make test`` (210 passed, 1 listed miss)               39
+check    ``make check``                                          below 1
+signoff  ``signoff run signoff/sram.toml``                       85
+total    wall time, 179.6 s of processor time                    132
+=======  ======================================================  ========
 
-The run used 0.44 of the 90 core-minutes. No bench runs yet, so the
-simulation share of the budget is still unmeasured.
+The run used 3.0 of the 90 core-minutes. In the sign-off stage the bitcell
+testbenches (four benches at five corners and 40 mismatch samples at ss)
+took 60 s and the three planted faults 24 s. The test stage holds four
+ngspice cross-checks of the bench figures, which took 35 s in a run of
+pytest on them alone.
 
 
 3. Later review of the plan and the specification
