@@ -108,7 +108,7 @@ figure                            tt      ss      ff      sf      fs
 trip point of Q (mV)            666.2   683.1   648.5   606.1   726.4
 write of a 1, B - A (mV)        666.2   683.1   648.5   606.1   726.4
 write of a 1, current (uA)      69.3    59.9    78.9    70.2    67.0
-write of a 0, C - B (mV)        1134    1117    1151    1194    1074
+write of a 0, C - B (mV)        1133.8  1116.9  1151.5  1193.9  1073.6
 write of a 0, current (uA)      63.6    50.8    79.6    49.1    76.7
 ==============================  ======  ======  ======  ======  ======
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wicklay.measure import butterfly, ncurve, retention
-from wicklay.measure.__main__ import main
+from wicklay.measure.__main__ import line, main
 from wicklay.measure.butterfly import OPEN
 from wicklay.measure.wrdata import MeasureError, read
 
@@ -368,14 +368,25 @@ def test_post_prints_figures(cases, capsys):
     status, printed, error = run(["butterfly", str(cases / "butterfly_coarse.txt")], capsys)
     assert status == 0
     assert error == ""
-    assert printed.splitlines() == ["snm_mv = 556.4", "lobe_q0_mv = 556.4", "lobe_q1_mv = 916.4"]
+    assert printed.splitlines() == ["snm_mv = 556.364", "lobe_q0_mv = 556.364", "lobe_q1_mv = 916.364"]
+    assert figures(printed)["lobe_q0_mv"] == pytest.approx(1000 * 0.612 / 1.1, abs=0.001)
+    assert figures(printed)["lobe_q1_mv"] == pytest.approx(1000 * 1.008 / 1.1, abs=0.001)
+
+
+@pytest.mark.parametrize("value, printed", [
+    (449.996, "snm_mv = 449.996"),
+    (450.004, "snm_mv = 450.004"),
+    (1039.692, "snm_mv = 1039.69"),
+])
+def test_figure_keeps_its_side_of_a_limit(value, printed):
+    assert line("snm_mv", value) == printed
 
 
 def test_post_reads_under_signoff_dir(cases, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(cases))
     status, printed, _ = run(["butterfly", "butterfly_coarse.txt"], capsys)
     assert status == 0
-    assert figures(printed)["snm_mv"] == pytest.approx(556.4, abs=0.05)
+    assert figures(printed)["snm_mv"] == pytest.approx(1000 * 0.612 / 1.1, abs=0.001)
 
 
 @pytest.mark.parametrize("name, message", [

@@ -32,6 +32,11 @@ def trip(path):
     return ncurve.trip(column(block, "v(xn.q)", path), column(block, "i(vn)", path))
 
 
+def line(name, value):
+    """A figure as signoff reads it. Six digits keep 449.996 mV under 450."""
+    return f"{name} = {value:.6g}"
+
+
 FIGURES = {
     "butterfly": snm,
     "retention": retention.figures,
@@ -52,7 +57,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.4g}")
+        print(line(name, value))
     return 0
 
 
