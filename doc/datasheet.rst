@@ -103,7 +103,7 @@ from the stable points A (Q low) and C (Q high), the voltage and the largest
 current that a write must overcome, as given in the table below.
 
 ==============================  ======  ======  ======  ======  ======
-figure                            tt      ss      ff      sf      fs
+figure                          tt      ss      ff      sf      fs
 ==============================  ======  ======  ======  ======  ======
 trip point of Q (mV)            666.2   683.1   648.5   606.1   726.4
 write of a 1, B - A (mV)        666.2   683.1   648.5   606.1   726.4
