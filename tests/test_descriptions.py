@@ -27,6 +27,15 @@ def refused(root, name, pattern):
 # ---------------------------------------------------------------------------
 
 
+def test_refused_build_leaves_no_old_views(sandbox):
+    assert build(sandbox, TILE).exists()
+    lef = sandbox / "build" / "lef" / f"{TILE}.lef"
+    assert lef.exists()
+    edit(sandbox, TILE, "devices.PD2.w", 0.42)
+    refused(sandbox, TILE, r"PD2 is too narrow")
+    assert not lef.exists()
+
+
 def test_garbled_yaml(sandbox, cases):
     shutil.copy(cases / "garbled.yaml", description_path(sandbox, TILE))
     refused(sandbox, TILE, rf"{TILE}\.yaml: not valid YAML")

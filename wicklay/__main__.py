@@ -30,6 +30,10 @@ def generate(name, root):
 
 def build(name, root, out):
     """Draw one cell and write its views. Nothing is written for a bad description."""
+    # Views of an earlier build go first, so that a refused description never
+    # leaves them behind for sign-off to judge as if they were new.
+    (out / "gds" / f"{name}.gds").unlink(missing_ok=True)
+    (out / "lef" / f"{name}.lef").unlink(missing_ok=True)
     entry, canvas = generate(name, root)
     canvas.write(out / "gds" / f"{name}.gds")
     if entry.get("row"):
