@@ -8,18 +8,11 @@ import sys
 from pathlib import Path
 
 from wicklay.measure import butterfly, ncurve, retention
-from wicklay.measure.wrdata import MeasureError, column, read
-
-
-def only_block(path):
-    blocks = read(path)
-    if len(blocks) != 1:
-        raise MeasureError(f"{path}: {len(blocks)} tables, expected one")
-    return blocks[0]
+from wicklay.measure.wrdata import MeasureError, column, only
 
 
 def snm(path):
-    state_0, state_1 = butterfly.block_lobes(only_block(path), path)
+    state_0, state_1 = butterfly.block_lobes(only(path), path)
     return {
         "snm_mv": 1000 * min(state_0, state_1),
         "lobe_q0_mv": 1000 * state_0,
@@ -28,7 +21,7 @@ def snm(path):
 
 
 def trip(path):
-    block = only_block(path)
+    block = only(path)
     return ncurve.trip(column(block, "v(xn.q)", path), column(block, "i(vn)", path))
 
 

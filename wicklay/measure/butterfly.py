@@ -73,7 +73,17 @@ def lobes(q, qb_of_q, qb, q_of_qb):
     return state_0, state_1
 
 
+def block_curves(block, path="butterfly"):
+    """The four columns of one wrdata block of the two-instance benches."""
+    return {
+        "q": column(block, "v(xa.q)", path),
+        "qb_of_q": column(block, "v(xa.qb)", path),
+        "qb": column(block, "v(xb.qb)", path),
+        "q_of_qb": column(block, "v(xb.q)", path),
+    }
+
+
 def block_lobes(block, path="butterfly"):
     """Lobes from one wrdata block of the two-instance benches."""
-    return lobes(column(block, "v(xa.q)", path), column(block, "v(xa.qb)", path),
-                 column(block, "v(xb.qb)", path), column(block, "v(xb.q)", path))
+    found = block_curves(block, path)
+    return lobes(found["q"], found["qb_of_q"], found["qb"], found["q_of_qb"])

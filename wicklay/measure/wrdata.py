@@ -59,6 +59,14 @@ def read(path):
     return blocks
 
 
+def only(path):
+    """The single block of a wrdata file that holds one analysis."""
+    blocks = read(path)
+    if len(blocks) != 1:
+        raise MeasureError(f"{path}: {len(blocks)} tables, expected one")
+    return blocks[0]
+
+
 def numeric(word):
     try:
         float(word)

@@ -9,17 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from wicklay.measure import butterfly
-from wicklay.measure.wrdata import MeasureError, column, read
+from wicklay.measure.wrdata import MeasureError, only
 
 
 def curves(path):
-    block, = read(path)
-    return {
-        "q": column(block, "v(xa.q)", path),
-        "qb_of_q": column(block, "v(xa.qb)", path),
-        "qb": column(block, "v(xb.qb)", path),
-        "q_of_qb": column(block, "v(xb.q)", path),
-    }
+    return butterfly.block_curves(only(path), path)
 
 
 def squares(found):
