@@ -58,7 +58,7 @@ def reference(sandbox):
 
 def test_aw_width_raises_height(sandbox, reference):
     width, height = size(reference)
-    edit(sandbox, NAME, "devices.AW.w", 1.36)
+    edit(sandbox, NAME, "devices.AW.w", 2.00)
     new_width, new_height = size(build(sandbox, NAME))
     assert new_height == pytest.approx(height + 0.10, abs=1e-6)
     assert new_width == pytest.approx(width, abs=1e-6)
@@ -72,33 +72,49 @@ def test_pd1_length_widens_cell(sandbox, reference):
     assert new_height == pytest.approx(height, abs=1e-6)
 
 
-def test_pu2_length_moves_qb_column(sandbox, reference):
+def test_pu2_length_keeps_qb_column(sandbox, reference):
     column = qb_column(reference)
-    edit(sandbox, NAME, "devices.PU2.l", 0.52)
-    assert qb_column(build(sandbox, NAME)) == pytest.approx(column + 0.02, abs=1e-6)
+    edit(sandbox, NAME, "devices.PU2.l", 0.62)
+    assert qb_column(build(sandbox, NAME)) == pytest.approx(column, abs=1e-6)
 
 
-# A short step leaves the PD1 gate term (jog_a + poly.4 + l_PD1 = 1.115 um)
-# in charge of the width, so the cell keeps its width.
-def test_pu2_length_small_step_keeps_width(sandbox, reference):
+# Band C has its own QB contact beyond PU2, and the cell keeps its width
+# until PU2's poly comes within poly.2 of PU1's at 0.615 um.
+def test_pu2_length_in_band_c_slack_keeps_width(sandbox, reference):
     width, _ = size(reference)
-    edit(sandbox, NAME, "devices.PU2.l", 0.52)
+    edit(sandbox, NAME, "devices.PU2.l", 0.615)
     new_width, _ = size(build(sandbox, NAME))
     assert new_width == pytest.approx(width, abs=1e-6)
 
 
-# Past 0.545 um the AR gate beyond the QB column sets the width:
-# qb + contact/2 + licon.11 + l_AR + licon.11 + half the shared side contact.
-def test_pu2_length_large_step_widens_through_qb_column(sandbox, reference):
+# Past it, PU1 moves right: g1 + l_PU2 + poly.2 + l_PU1 + licon.11 + half the
+# shared side contact.
+def test_pu2_length_past_slack_widens_through_pu1(sandbox, reference):
     width, _ = size(reference)
-    edit(sandbox, NAME, "devices.PU2.l", 0.60)
-    path = build(sandbox, NAME)
-    qb = qb_column(path)
-    new_width, _ = size(path)
-    expected = qb + HALF_CONTACT + GATE_SPACE + 0.15 + GATE_SPACE + HALF_CONTACT
-    assert qb == pytest.approx(0.88, abs=1e-6)
+    edit(sandbox, NAME, "devices.PU2.l", 0.70)
+    new_width, _ = size(build(sandbox, NAME))
+    expected = 0.14 + 0.70 + 0.21 + 0.15 + GATE_SPACE + HALF_CONTACT
     assert new_width == pytest.approx(expected, abs=1e-6)
-    assert new_width == pytest.approx(width + 0.055, abs=1e-6)
+    assert new_width == pytest.approx(width + 0.085, abs=1e-6)
+
+
+# Band D keeps the height of its RBL and VSS tracks: AR/2 + two met2 tracks
+# with their space + licon.5c + half a contact = 0.815 um.
+@pytest.mark.parametrize("width", [0.42, 0.60])
+def test_narrow_pd2_keeps_band_height(sandbox, reference, width):
+    _, height = size(reference)
+    edit(sandbox, NAME, "devices.PD2.w", width)
+    path = build(sandbox, NAME)
+    _, new_height = size(path)
+    assert new_height == pytest.approx(height - 0.82 + 0.815, abs=1e-6)
+    assert gates_by_role(open_gds(path))["PD2"].height() == pytest.approx(width, abs=1e-6)
+
+
+def test_pd2_wider_than_band_raises_height(sandbox, reference):
+    _, height = size(reference)
+    edit(sandbox, NAME, "devices.PD2.w", 0.92)
+    _, new_height = size(build(sandbox, NAME))
+    assert new_height == pytest.approx(height + 0.10, abs=1e-6)
 
 # ---------------------------------------------------------------------------
 # Gate sizes
@@ -134,12 +150,12 @@ def test_gate_matches_distinct_sizes(sandbox, role):
 # contact, licon.9 + psdm.5a, PU1, difftap.3, PU2, licon.9 + psdm.5a, contact,
 # licon.14, PD2, licon.14, half word-line contact along y.
 HAND_WIDTH = 0.085 + 0.055 + 0.15 + 0.25 + 0.075 + 0.50 + 0.055 + 0.085
-HAND_HEIGHT = (0.085 + 0.19 + 1.26 + 0.19 + 0.17 + 0.235 + 0.42 + 0.27 + 0.42
-               + 0.235 + 0.17 + 0.19 + 1.26 + 0.19 + 0.085)
+HAND_HEIGHT = (0.085 + 0.19 + 1.90 + 0.19 + 0.17 + 0.235 + 0.42 + 0.27 + 0.42
+               + 0.235 + 0.17 + 0.19 + 0.82 + 0.19 + 0.085)
 
 
 def test_pitch_matches_hand_budget(built):
     box = pitch(open_gds(built / "gds" / f"{NAME}.gds"))
     assert box.width() == pytest.approx(HAND_WIDTH, abs=1e-6)
     assert box.height() == pytest.approx(HAND_HEIGHT, abs=1e-6)
-    assert box.width() * box.height() == pytest.approx(6.7393, abs=1e-4)
+    assert box.width() * box.height() == pytest.approx(6.9904, abs=1e-4)

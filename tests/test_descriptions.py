@@ -31,8 +31,8 @@ def test_refused_build_leaves_no_old_views(sandbox):
     assert build(sandbox, TILE).exists()
     lef = sandbox / "build" / "lef" / f"{TILE}.lef"
     assert lef.exists()
-    edit(sandbox, TILE, "devices.PD2.w", 0.42)
-    refused(sandbox, TILE, r"PD2 is too narrow")
+    edit(sandbox, TILE, "devices.AW.w", 0.42)
+    refused(sandbox, TILE, r"AW is too narrow")
     assert not lef.exists()
 
 

@@ -73,7 +73,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 1 {name=PU2
-L=0.50
+L=0.60
 W=0.42
 nf=1
 mult=1
@@ -88,7 +88,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 1 {name=PD2
 L=0.15
-W=1.26
+W=0.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=AW
 L=0.15
-W=1.26
+W=1.90
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

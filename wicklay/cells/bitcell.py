@@ -70,13 +70,21 @@ def plan(sizes):
     # Columns along x: side contact, write or read gate, storage node, gate, side contact
     p.g1 = s(HALF + GATE_SPACE)
     p.q = s(p.g1 + l["AW"] + GATE_SPACE + HALF)
-    p.qb = s(p.g1 + max(l["PU2"], l["PD2"]) + GATE_SPACE + HALF)
+    # QB's strap and its band D contact keep clear of Q's strap, while band C
+    # has its own QB contact beyond PU2, so that PU2 can grow into the slack
+    # of band C without moving AR
+    p.qb = s(max(p.g1 + l["PD2"] + GATE_SPACE + HALF, p.q + 2 * HALF + tech.rule("li.3")))
+    p.qb_c = s(max(p.qb, p.g1 + l["PU2"] + GATE_SPACE + HALF))
     p.jog_a = s(p.g1 + l["AW"] + EXTENSION)
     p.jog_d = s(p.g1 + l["PD2"] + EXTENSION)
     node = p.q + HALF + GATE_SPACE
+    # PU2's poly ends 0.01 um from PU1's across the gap of bands B and C, so
+    # the two keep the full poly spacing in x
     p.gate_end = s(max(p.jog_a + POLY_TO_DIFF + l["PD1"], node + l["PD1"], node + l["PU1"],
-                       p.qb + HALF + GATE_SPACE + l["AR"], p.jog_d + POLY_TO_DIFF + l["AR"]))
-    p.width = s(p.gate_end + GATE_SPACE + HALF)
+                       p.qb + HALF + GATE_SPACE + l["AR"], p.jog_d + POLY_TO_DIFF + l["AR"],
+                       p.g1 + l["PU2"] + tech.rule("poly.2") + l["PU1"]))
+    band_c_end = p.qb_c + HALF + tech.rule("licon.5a") + tech.rule("difftap.3") / 2
+    p.width = s(max(p.gate_end + GATE_SPACE + HALF, band_c_end))
 
     # Bands along y: write n, write p, read p, read n, with the cross-coupling
     # contacts in the gaps between n and p diffusion
@@ -91,7 +99,13 @@ def plan(sizes):
     p.q_tie = s(p.c1y + POLY_CONTACT_TO_PDIFF + HALF)
     p.d0 = s(p.q_tie + HALF + POLY_CONTACT_SPACE)
     p.nwell1 = s(p.d0 - NWELL_TO_NDIFF)
-    p.d1 = s(p.d0 + w["PD2"])
+    # Band D is never lower than its two met2 tracks need. A narrower PD2
+    # keeps to the top of the band, beside the VSS contact, and its drain
+    # widens to the full band one poly.4 space past the gate.
+    track_room = 2 * TRACK + tech.rule("m2.2")
+    p.band_d = s(max(w["PD2"], w["AR"] / 2 + track_room + tech.rule("licon.5c") + HALF), up=True)
+    p.d1 = s(p.d0 + p.band_d)
+    p.neck_d = s(p.g1 + l["PD2"] + POLY_TO_DIFF)
     p.height = s(p.d1 + POLY_CONTACT_SPACE + HALF)
 
     # Contact rows
@@ -117,8 +131,6 @@ def check(p):
     track_room = 2 * TRACK + tech.rule("m2.2")
     if p.y_q - p.y_wbl < track_room:
         faults.append("AW is too narrow for the WBL and VSS tracks")
-    if p.y_vssd - p.y_rbl < track_room:
-        faults.append("PD2 is too narrow for the RBL and VSS tracks")
     if p.qb - p.q < 2 * HALF + tech.rule("li.3"):
         faults.append("the Q and QB straps are closer than the li1 spacing")
     if p.rwl_x - p.wwl_x < 2 * (HALF + tech.rule("m1.4")) + tech.rule("m1.2"):
@@ -151,8 +163,10 @@ def draw(entry, layout=None):
     canvas.box("diff", -DIFF_REACH, p.a0, p.jog_a, p.a1)
     canvas.box("diff", p.jog_a, p.a1 - w["PD1"], W + DIFF_REACH, p.a1)
     canvas.box("diff", p.q - half - tech.rule("licon.5a"), p.b0, W + DIFF_REACH, p.b1)
-    canvas.box("diff", -DIFF_REACH, p.c0y, p.qb + half + tech.rule("licon.5a"), p.c1y)
-    canvas.box("diff", -DIFF_REACH, p.d0, p.jog_d, p.d1)
+    canvas.box("diff", -DIFF_REACH, p.c0y, p.qb_c + half + tech.rule("licon.5a"), p.c1y)
+    canvas.box("diff", -DIFF_REACH, p.d1 - w["PD2"], p.jog_d, p.d1)
+    if w["PD2"] < p.band_d:
+        canvas.box("diff", p.neck_d, p.d0, p.jog_d, p.d1)
     canvas.box("diff", p.jog_d, p.d0, W + DIFF_REACH, p.d0 + w["AR"])
 
     # Write word line and its contact on the bottom side
@@ -164,13 +178,20 @@ def draw(entry, layout=None):
     pu1 = p.gate_end - l["PU1"]
     tie_top = p.qb_tie + pad_high / 2
     canvas.box("poly", pd1, p.a1 - w["PD1"] - ENDCAP, p.gate_end, p.a1 + ENDCAP)
-    canvas.box("poly", min(pd1, p.qb - pad / 2), p.a1, max(p.gate_end, p.qb + pad / 2), tie_top)
+    # The column up from PD1 keeps within the narrower gate, and the pad
+    # around the contact stays clear of the write diffusion
+    canvas.box("poly", p.gate_end - min(l["PD1"], l["PU1"]), p.a1, p.gate_end, p.qb_tie)
+    canvas.box("poly", min(pu1, p.qb - pad / 2), p.qb_tie - pad_high / 2, max(p.gate_end, p.qb + pad / 2), tie_top)
     canvas.box("poly", pu1, tie_top - ENDCAP, p.gate_end, p.b1 + ENDCAP)
 
     # Q gate: PU2 and PD2, with the cross-coupling contact above the n-well
     tie_bottom = p.q_tie - pad_high / 2
     canvas.box("poly", p.g1, p.c0y - ENDCAP, p.g1 + l["PU2"], p.c1y + ENDCAP)
-    canvas.box("poly", min(p.g1, p.q - pad / 2), p.c1y, max(p.g1 + l["PU2"], p.q + pad / 2), p.q_tie + pad_high / 2)
+    # The column down from PU2 fills the pad's width where PU2 is long enough,
+    # so that no notch is left between the two
+    pad_right = max(p.g1 + l["PD2"], p.q + pad / 2)
+    canvas.box("poly", p.g1, p.c1y, min(p.g1 + l["PU2"], pad_right), p.q_tie)
+    canvas.box("poly", min(p.g1, p.q - pad / 2), tie_bottom, pad_right, p.q_tie + pad_high / 2)
     canvas.box("poly", p.g1, tie_bottom, p.g1 + l["PD2"], p.d1 + ENDCAP)
 
     # Read word line and its contact on the top side
@@ -187,7 +208,7 @@ def draw(entry, layout=None):
     contacts = [
         (0, p.y_wbl, "WBL", True), (p.q, p.y_q, "Q", False), (W, p.y_q, "VSS", True),
         (p.q, p.y_b, "Q", False), (W, p.y_b, "VDD", True),
-        (0, p.y_c, "VDD", True), (p.qb, p.y_c, "QB", False),
+        (0, p.y_c, "VDD", True), (p.qb_c, p.y_c, "QB", False),
         (p.qb, p.y_rbl, "QB", False), (W, p.y_rbl, "RBL", True), (0, p.y_vssd, "VSS", True),
     ]
     for x, y, net, through in contacts:
@@ -201,6 +222,7 @@ def draw(entry, layout=None):
     # Storage node straps on li1, side by side from write band to read band
     canvas.box("li1", p.q - half, p.y_q - half - li_over, p.q + half, p.q_tie + half + li_over)
     canvas.box("li1", p.qb - half, p.qb_tie - half - li_over, p.qb + half, p.y_rbl + half + li_over)
+    canvas.box("li1", p.qb - half, p.y_c - half - li_over, p.qb_c + half, p.y_c + half + li_over)
     canvas.label("li1", "Q", p.q, (p.b1 + p.c0y) / 2)
     canvas.label("li1", "QB", p.qb, (p.b1 + p.c0y) / 2)
 

@@ -88,7 +88,8 @@ def judge(name, gds, lef, limit=None):
                 spot = unmatched.bbox().center()
                 faults.append(f"{number}/{datatype} past the {side} side has no twin inside at "
                               f"({spot.x * dbu:.3f}, {spot.y * dbu:.3f})")
-    area = width * height
+    # rounded to the square of the 5 nm grid, so that 6.99035 prints as 6.9904
+    area = round(width * height, 8)
     if limit is not None and area > limit:
         faults.insert(0, f"pitch area {area:.4f} um2 is above the specification's {limit:g} um2")
     if faults:

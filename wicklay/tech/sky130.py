@@ -5,6 +5,8 @@
 # Values are in um and carry the rule names of the kit's DRC deck and
 # Magic's full rule set. Logic rules only: no areaid.ce or SRAM marker.
 
+import math
+
 # ---------------------------------------------------------------------------
 # Layers (GDS number, datatype)
 # ---------------------------------------------------------------------------
@@ -113,6 +115,7 @@ def rule(name):
     return RULES[name]
 
 
-def snap(value):
-    """Round to the manufacturing grid."""
-    return round(round(value / GRID) * GRID, 6)
+def snap(value, up=False):
+    """Round to the manufacturing grid, or up onto it."""
+    steps = math.ceil(value / GRID - 1e-6) if up else round(value / GRID)
+    return round(steps * GRID, 6)
