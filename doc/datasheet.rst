@@ -14,7 +14,7 @@ device AW, with WWL asserted and the data on WBL, and it is read through the
 read access device AR onto RBL, which is precharged to VDD before RWL is
 asserted. The stored bit is the read-side node QB, so the write driver puts
 the complement of the data on WBL, and a read that discharges RBL returns a 0.
-The cell is a tile of 1.255 x 5.370 um (6.74 um2), drawn under logic rules.
+The cell is a tile of 1.255 x 5.570 um (6.99 um2), drawn under logic rules.
 
 The ports are given in the table below.
 
@@ -37,9 +37,9 @@ device  type      W/L (um)    nets (d g s)     role
 ======  ========  ==========  ===============  ==================================
 PU1     pfet      0.42/0.15   Q QB VDD         write-side pull-up
 PD1     nfet      0.42/0.50   Q QB VSS         write-side pull-down, long
-PU2     pfet      0.42/0.50   QB Q VDD         read-side pull-up, long
-PD2     nfet      1.26/0.15   QB Q VSS         read-side pull-down, wide
-AW      nfet      1.26/0.15   Q WWL WBL        write access
+PU2     pfet      0.42/0.60   QB Q VDD         read-side pull-up, long
+PD2     nfet      0.82/0.15   QB Q VSS         read-side pull-down, wide
+AW      nfet      1.90/0.15   Q WWL WBL        write access, wide
 AR      nfet      0.42/0.15   QB RWL RBL       read access
 ======  ========  ==========  ===============  ==================================
 
@@ -50,21 +50,21 @@ AR      nfet      0.42/0.15   QB RWL RBL       read access
 The figures below were taken on the extracted cell (Magic, capacitance only)
 at 1.8 V and 27 C. They come from one run of ``signoff run
 signoff/sram.toml`` (SIGNOFF OPEN) on the bitcell layout of commit
-``97141e6`` with the testbenches of this datasheet, and are in mV.
+``c4ac630`` with the testbenches of this datasheet, and are in mV.
 
 ============================  ======  ======  ======  ======  ======  =====  ============
 figure                        tt      ss      ff      sf      fs      worst  limit
 ============================  ======  ======  ======  ======  ======  =====  ============
-hold SNM                      610.1   640.2   575.0   573.6   620.1   573.6  at least 450
-read SNM                      537.7   555.5   521.7   479.0   581.2   479.0  at least 180
-write margin, Q from 1 to 0   605.2   612.9   596.1   584.2   593.9   584.2  at least 300
-write margin, Q from 0 to 1   1039.7  976.0   1081.8  1139.8  513.7   513.7  at least 300
-retention voltage             300     300     320     370     370     370    at most 600
+hold SNM                      620.9   650.5   583.6   576.4   636.1   576.4  at least 450
+read SNM                      459.0   482.0   438.6   400.1   505.3   400.1  at least 180
+write margin, Q from 1 to 0   647.0   656.3   635.7   602.2   661.9   602.2  at least 300
+write margin, Q from 0 to 1   1075.2  1042.1  1107.6  1165.8  912.6   912.6  at least 300
+retention voltage             320     310     330     380     370     380    at most 600
 ============================  ======  ======  ======  ======  ======  =====  ============
 
-The least read SNM of 40 fixed-seed mismatch samples at ss is 522.1 mV
-(sample 20), against a limit of at least 80 mV. The 40 samples lie between
-522.1 and 583.5 mV.
+The least read SNM of 40 fixed-seed mismatch samples at ss is 416.9 mV
+(sample 40), against a limit of at least 80 mV. The 40 samples lie between
+416.9 and 536.4 mV.
 
 Each SNM is the side of the largest square that fits in a lobe of the
 butterfly. The two lobes are given in the table below, in mV. The lobe of the
@@ -75,10 +75,10 @@ disturbs.
 ============  ======  ======  ======  ======  ======
 lobe          tt      ss      ff      sf      fs
 ============  ======  ======  ======  ======  ======
-hold, Q = 0   610.1   640.2   575.0   573.6   620.1
-hold, Q = 1   811.0   805.6   817.4   727.1   858.7
-read, Q = 0   610.1   640.2   575.0   573.6   620.1
-read, Q = 1   537.7   555.5   521.7   479.0   581.2
+hold, Q = 0   620.9   650.5   583.6   576.4   636.1
+hold, Q = 1   809.5   804.6   815.4   726.8   852.7
+read, Q = 0   620.9   650.5   583.6   576.4   636.1
+read, Q = 1   459.0   482.0   438.6   400.1   505.3
 ============  ======  ======  ======  ======  ======
 
 The butterfly curves at tt are shown below, with the largest square of each
@@ -105,16 +105,34 @@ current that a write must overcome, as given in the table below.
 ==============================  ======  ======  ======  ======  ======
 figure                          tt      ss      ff      sf      fs
 ==============================  ======  ======  ======  ======  ======
-trip point of Q (mV)            666.2   683.1   648.5   606.1   726.4
-write of a 1, B - A (mV)        666.2   683.1   648.5   606.1   726.4
-write of a 1, current (uA)      69.3    59.9    78.9    70.2    67.0
-write of a 0, C - B (mV)        1133.8  1116.9  1151.5  1193.9  1073.6
-write of a 0, current (uA)      63.6    50.8    79.6    49.1    76.7
+trip point of Q (mV)            677.2   694.8   657.2   608.7   746.1
+write of a 1, B - A (mV)        677.2   694.8   657.2   608.7   746.1
+write of a 1, current (uA)      70.1    60.5    79.9    70.4    68.1
+write of a 0, C - B (mV)        1122.8  1105.2  1142.8  1191.3  1053.9
+write of a 0, current (uA)      63.4    50.7    79.3    49.0    76.1
 ==============================  ======  ======  ======  ======  ======
 
 The write of a 1 through the NMOS access device is the weak transition, and
-its margin is least at fs. Below 1.8 V or below 27 C it falls fast, as given
-in the bitcell layout study, so the cell is specified at 1.8 V and 27 C only.
+its margin is least at fs. Below 1.8 V or below 27 C it falls fast. The
+write margins at 1.65 V and at -40 C are given in the table below, in mV, as
+the worst of the five corners, from the same sign-off (rows
+``crossing_write_0`` and ``crossing_write_1``). A write that never flips is
+shown as none, with its corner.
+
+=================  ============  ============
+supply, temp       Q from 1      Q from 0
+                   to 0          to 1
+=================  ============  ============
+1.80 V, 27 C       602.2 sf      912.6 fs
+1.65 V, 27 C       552.7 sf      none fs
+1.80 V, -40 C      606.7 sf      299.6 fs
+1.65 V, -40 C      544.3 sf      none fs
+=================  ============  ============
+
+At 1.65 V and -40 C the least margin of the corners that flip is 223.1 mV at
+ss. The cell is therefore specified at 1.8 V and 27 C, and a write of a 1
+needs the full supply at fs. The sizing study of the bitcell layout study
+gives the area that a write at every point would cost.
 
 
 1.4 Retention

@@ -51,16 +51,15 @@ another supply or temperature is named.
        sizing at 7.9 to 8.0 um2, and a shrink to 7.0 um2 leaves 144 mV of
        write-1 margin at fs.
      - serious
-     - The bitcell is drawn at a pitch of 1.255 x 5.37 um (6.74 um2), with
+     - The bitcell is drawn at a pitch of 1.255 x 5.57 um (6.99 um2), with
        the side and word-line contacts shared with its mirrored neighbours
        and the cross-coupling contacts beside the n-well. The poly ends and
        contact spacings that the plan's budget missed are in the budget of
        the bitcell layout study. The shared contacts make the drawn box
-       1.515 x 5.74 um (8.70 um2), which is what the spec row of
+       1.515 x 5.94 um (9.00 um2), which is what the spec row of
        ``signoff`` reads, so the row stays open with a 'tool:' reason that
-       gives both figures, and the own pitch check stands in. The write
-       margin of this sizing is judged by the bitcell benches, a later part.
-     - The lvs figure ``bitcell_asym6t.area_um2`` of ``signoff`` (6.7393),
+       gives both figures, and the own pitch check stands in.
+     - The lvs figure ``bitcell_asym6t.area_um2`` of ``signoff`` (6.9904),
        the own pitch check ``python -m wicklay check`` with its tests, and
        DRC and LVS of ``bitcell_quad``. Open item
        ``sram:spec:bitcell_area`` (tool).
@@ -70,33 +69,37 @@ another supply or temperature is named.
        at fs and 1.65 V stalls with Q at 0.60 V, so the droop pattern fails
        every write of a 1.
      - serious
-     - Open. The write testbench on the extracted cell confirms the finding.
-       At fs the write of a 1 has 513.7 mV of margin at 1.8 V and 27 C, and
-       never flips at 1.65 V, at -40 C, at both together or at 1.62 V and
-       -40 C. At ss and 1.65 V it has 175.3 mV. The sizing study (the plan,
-       Section 11, step 3) must find a sizing that writes there. The write
-       assist through the read port is not adopted because it turns RBL into
-       a write bitline.
-     - Write testbench ``benches/write.sp`` (rows ``write_margin_0`` and
-       ``write_margin_1``, met at 1.8 V and 27 C), and the points outside the
-       specification in the bitcell layout study, Section 6, from
-       ``signoff sim``. Open item ``unbuilt:study:crossings``.
+     - Open, narrowed. The own rows ``crossing_write_0`` and
+       ``crossing_write_1`` judge both write margins at 1.65 and 1.8 V and
+       at -40 and 27 C at every corner. The sizing study drew five
+       candidates. The chosen one (AW 1.90 um, PD2 0.82 um, PU2 L 0.60 um,
+       pitch 6.9904 um2) writes a 1 at 16 of the 20 points, against 14 for
+       the first sizing. At fs it never flips at 1.65 V, and it has 299.6 mV
+       at 1.8 V and -40 C and 223.1 mV at ss, 1.65 V and -40 C. The least
+       drawn pitch that meets every point is 10.709 um2, so the row is out of
+       reach within row 6. The write assist through the read port is not
+       adopted because it turns RBL into a write bitline.
+     - Rows ``crossing_write_0`` (met) and ``crossing_write_1`` of
+       ``signoff run signoff/sram.toml``, with the candidates' records in
+       ``study/bitcell/records/`` and the bitcell layout study, Section 5.
+       Open item ``sram:spec:crossing_write_1``.
    * - 4
      - PD2 at 0.42 um, the narrowest modelled width, still gives 263 mV of
        read SNM at sf (limit 180 mV) and 263 mV as the least of 40 samples
        at ss (limit 80 mV). A narrower PD2 stops ngspice, which is no catch.
      - serious
-     - Open. The design is not weakened. On the extracted cell the read SNM
-       at sf falls from 479.0 mV at 1.26 um to 400.1 mV at 0.82 um, the
-       narrowest PD2 that the generator draws beside the RBL and VSS
-       tracks, and on the schematic to 256.9 mV at 0.42 um. The least of 40
-       samples at ss is 438.2 mV at 0.82 um and 267.7 mV at 0.42 um on the
-       schematic. The fault patch narrows PD2 to 0.82 um in the YAML and the
-       schematic, so that LVS still matches and the fault runs report a
-       figure. Both entries stay open.
-     - Faults ``narrow_read_pulldown`` (``spec:read_snm``) and
-       ``narrow_read_pulldown_mc`` (``spec:read_snm_mc``), and the bitcell
-       layout study, Section 5. Open items
+     - Open. The design is not weakened. Band D now keeps the height of its
+       tracks, so the generator draws PD2 down to 0.42 um, and the fault
+       patch narrows PD2 from 0.82 um to 0.42 um in the YAML and the
+       schematic. On the extracted cell the read SNM at sf falls from
+       400.1 mV to 263.3 mV and the least of 40 samples at ss from 416.9 mV
+       to 234.1 mV, so both entries stay open. The same patch takes the write
+       of a 1 at fs to 91.1 mV, and the entry ``narrow_read_pulldown_write``
+       is caught by ``write_margin_1``.
+     - Faults ``narrow_read_pulldown`` (``spec:read_snm``),
+       ``narrow_read_pulldown_mc`` (``spec:read_snm_mc``) and
+       ``narrow_read_pulldown_write`` (``spec:write_margin_1``), and the
+       bitcell layout study, Section 6. Open items
        ``sram:faults:narrow_read_pulldown`` and
        ``sram:faults:narrow_read_pulldown_mc``.
    * - 5

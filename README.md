@@ -86,6 +86,8 @@ The testbenches of the bitcell are plain ngspice decks in `benches/`. `signoff` 
 
 The datasheet is `doc/datasheet.rst`. Its figure is drawn by `make figures` from the tt runs of the last sign-off.
 
+The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`.
+
 ## 5. Sign-off
 
 Sign-off is the run of `signoff run signoff/sram.toml` on the built views. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are still open are listed in `signoff/pending`, and a run that fails only on those ends with `SIGNOFF OPEN`.
