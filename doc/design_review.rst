@@ -146,25 +146,24 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``39fb429`` with an empty HOME, on 2 cores. The clone had no
+clone of commit ``3484d20`` with an empty HOME, on 2 cores. The clone had no
 ``../shared`` beside it, so the lock check was not applicable in that run.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  7
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  11
 build    ``make all``                                            1
-test     ``make test`` (210 passed, 1 listed miss)               39
+test     ``make test`` (227 passed, 1 listed miss)               60
 check    ``make check``                                          below 1
-signoff  ``signoff run signoff/sram.toml``                       85
-total    wall time, 179.6 s of processor time                    132
+signoff  ``signoff run signoff/sram.toml``                       121
+total    wall time, 293.5 s of processor time                    192
 =======  ======================================================  ========
 
-The run used 3.0 of the 90 core-minutes. In the sign-off stage the bitcell
-testbenches (four benches at five corners and 40 mismatch samples at ss)
-took 60 s and the three planted faults 24 s. The test stage holds four
-ngspice cross-checks of the bench figures, which took 35 s in a run of
-pytest on them alone.
+The run used 4.9 of the 90 core-minutes. In the sign-off stage the bitcell
+testbenches (four benches at five corners, the write bench at 20 more
+points for the crossing rows, and 40 mismatch samples at ss) took 93 s and
+the four planted faults 26 s.
 
 
 3. Later review of the plan and the specification
