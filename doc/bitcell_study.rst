@@ -142,7 +142,9 @@ AW widened into PD2's height, PU2 into band C          1.255 x 5.570   6.9904
 =====================================================  ==============  ==========
 
 The width and height of the middle step are the arithmetic of the rule
-values and were not drawn on their own. Note that Magic requires 0.235 um
+values and were not drawn on their own. On the last step the planted fault
+``poly_diff_spacing`` still draws a poly.4 violation, where PD1's gate meets
+the jog of the write diffusion (Magic, at x = 0.532 um), and is caught. Note that Magic requires 0.235 um
 between a poly contact and p-diffusion (licon.9 with psdm.5a), not the
 0.19 um of licon.14, which cost the first version 0.09 um of height.
 
