@@ -44,32 +44,37 @@ meas tran noise_q1 find v(noise) when v(q1)=v(qb1)
 .end
 """
 
-# Write of a 0 on xw0 and of a 1 on xw1, both with WWL at VDD
+# Write of a 0 (state 0, WBL falling) or of a 1 (state 1, WBL rising), with
+# WWL at VDD. Each write has a deck of its own, because ngspice restarts a
+# failed point from the nodeset, which can flip a second cell in the same
+# sweep.
 WRITE_SWEEP = """\
-vdd    vdd   0  {vdd}
+vdd    vdd   0  {{vdd}}
 vss    vss   0  0
 vsweep sweep 0  0
 
-bw0 wbl0 0  v = v(vdd)*(1 - v(sweep))
-bw1 wbl1 0  v = v(vdd)*v(sweep)
+bw{state} wbl{state} 0  v = v(vdd)*{ramp}
+xw{state} wbl{state} vdd vdd vss vdd vss bitcell_asym6t
 
-xw0 wbl0 vdd vdd vss vdd vss bitcell_asym6t
-xw1 wbl1 vdd vdd vss vdd vss bitcell_asym6t
-
-* The nodeset places each cell in its held state at the first point, and
+* The nodeset places the cell in its held state at the first point, and
 * every later point starts from the one before, so the sweep stays on that
 * branch until the branch ends.
-.nodeset v(xw0.q)={vdd} v(xw0.qb)=0 v(xw1.q)=0 v(xw1.qb)={vdd}
+.nodeset v(xw{state}.q)={held_q} v(xw{state}.qb)={held_qb}
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc vsweep 0 1 0.0005
-wrdata sweep.txt v(wbl0) v(xw0.q) v(xw0.qb) v(wbl1) v(xw1.q) v(xw1.qb)
+wrdata sweep.txt v(wbl{state}) v(xw{state}.q) v(xw{state}.qb)
 .endc
 
 .end
 """
+
+WRITES = {
+    0: {"ramp": "(1 - v(sweep))", "held_q": "{vdd}", "held_qb": "0"},
+    1: {"ramp": "v(sweep)", "held_q": "0", "held_qb": "{vdd}"},
+}
 
 
 # Both states held while the supply falls, each from its nodeset; a state is
@@ -131,12 +136,16 @@ def open_loop(text):
     return "\n".join(body) + "\n"
 
 
+# Near the end of the held branch the sweep can jump between the two states,
+# so the flip is taken at the last crossing, after which the cell stays
+# flipped, and crossings spread over more than 50 mV fail.
 def flip(wbl, q, qb):
-    """WBL where Q crosses QB, interpolated between the sweep points around the jump."""
+    """WBL where Q last crosses QB, interpolated between the points around it."""
     difference = q - qb
     index, = np.nonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))
-    assert len(index) == 1, f"Q crosses QB {len(index)} times in the sweep"
-    at = index[0]
+    assert len(index) >= 1, "Q never crosses QB in the sweep"
+    assert abs(wbl[index[-1]] - wbl[index[0]]) <= 0.05, f"Q crosses QB {len(index)} times over more than 50 mV"
+    at = index[-1]
     return wbl[at] - difference[at] * (wbl[at + 1] - wbl[at]) / (difference[at + 1] - difference[at])
 
 
@@ -200,8 +209,13 @@ def test_write_margins_by_dc_sweep(write, tmp_path):
     _, bench = write
     assert {"margin_w0_mv", "margin_w1_mv"} <= set(bench), "write.sp left a margin unmeasured"
 
-    ngspice(deck("* sweep.sp  write margins by DC sweep of WBL", WRITE_SWEEP, VDD), tmp_path, "sweep.sp")
-    columns = table(tmp_path / "sweep.txt")
+    columns = {}
+    for state, ramp in WRITES.items():
+        folder = tmp_path / f"w{state}"
+        folder.mkdir()
+        text = WRITE_SWEEP.format(state=state, **ramp)
+        ngspice(deck(f"* sweep.sp  write of a {state} by DC sweep of WBL", text, VDD), folder, "sweep.sp")
+        columns.update(table(folder / "sweep.txt"))
 
     # the sweep must start on the held states
     assert columns["v(xw0.q)"][0] > 0.9 * VDD and columns["v(xw0.qb)"][0] < 0.1 * VDD

@@ -83,8 +83,14 @@ def test_sizes_refuse_an_unknown_device(repo, tmp_path):
 # ---------------------------------------------------------------------------
 
 
-# Q crosses QB at WBL 1.054286 V, falls back and crosses again near 1.35 V;
-# the first crossing is the flip, as in the write bench's measure.
-def test_screen_takes_first_crossing(cases, tmp_path):
+# Q crosses QB near WBL 0.915 V, falls back and crosses again between 0.936
+# and 0.954 V: 0.936 + 0.1 * 0.018 / 1.7 = 0.937059 V, a margin of 862.941 mV.
+def test_screen_takes_last_crossing(cases, tmp_path):
     shutil.copy(cases / "screen_two_crossings.txt", tmp_path / "sweep.txt")
-    assert screen.margin(tmp_path, 1.8) == pytest.approx(745.714, abs=1e-3)
+    assert screen.margin(tmp_path, 1.8) == pytest.approx(862.941, abs=1e-3)
+
+
+def test_screen_refuses_spread_crossings(cases, tmp_path):
+    shutil.copy(cases / "screen_spread_crossings.txt", tmp_path / "sweep.txt")
+    with pytest.raises(SystemExit, match="crosses from 0.900 to 1.260 V"):
+        screen.margin(tmp_path, 1.8)

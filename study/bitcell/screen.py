@@ -84,18 +84,25 @@ def plan(sizes):
     return bitcell.plan(bitcell.read(entry))
 
 
+# Near the end of the held branch the sweep can jump between the two states,
+# so the flip is taken at the last crossing, after which the cell stays
+# flipped. Crossings spread over more than 50 mV leave the flip undecided.
 def margin(folder, vdd):
-    """VDD less WBL where Q first crosses QB, in mV; None if it never does."""
+    """VDD less WBL where Q last crosses QB, in mV; None if it never does."""
     data = np.loadtxt(folder / "sweep.txt", skiprows=1)
     wbl, q, qb = data[:, 1], data[:, 2], data[:, 3]
     difference = q - qb
     if difference[0] >= 0:
         raise SystemExit(f"screen: {folder} does not start with Q at 0")
-    crossings = np.nonzero(difference >= 0)[0]
+    crossings = np.nonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
     if len(crossings) == 0:
         return None
-    at = crossings[0]
-    flip = wbl[at - 1] - difference[at - 1] * (wbl[at] - wbl[at - 1]) / (difference[at] - difference[at - 1])
+    if wbl[crossings[-1]] - wbl[crossings[0]] > 0.05:
+        raise SystemExit(f"screen: {folder} crosses from {wbl[crossings[0]]:.3f} to {wbl[crossings[-1]]:.3f} V")
+    if difference[-1] < 0:
+        raise SystemExit(f"screen: {folder} ends with Q below QB after a crossing")
+    at = crossings[-1]
+    flip = wbl[at] - difference[at] * (wbl[at + 1] - wbl[at]) / (difference[at + 1] - difference[at])
     return 1000 * (vdd - flip)
 
 
