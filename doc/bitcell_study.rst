@@ -246,7 +246,9 @@ the same area on PD1 and PU2 and does no better than ``aw_over_pd2``.
 
 ``study/bitcell/screen.py`` finds the write of a 1 by a DC sweep of WBL on
 the schematic netlist with the sizes swapped, and takes each sizing's pitch
-from the generator's plan. It agrees with the write bench within 15 mV at
+from the generator's plan. The flip is the last crossing of Q and QB, and a
+sweep whose crossings spread over more than 50 mV stops the screen. No sweep
+of this study crossed more than once. It agrees with the write bench within 15 mV at
 tt, 1.8 V and 27 C (a test in ``make test``). It was run on a grid of
 840 sizings (PD1 L 0.5 to 1.5 um, PU2 L 0.5 to 1.5 um, AW 0.82 to 2.0 um,
 PD2 0.82 to 1.68 um) at fs, 1.65 V and -40 C, with the output in
