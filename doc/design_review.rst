@@ -146,23 +146,23 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``3484d20`` with an empty HOME, on 2 cores. The clone had no
+clone of commit ``c2d536b`` with an empty HOME, on 2 cores. The clone had no
 ``../shared`` beside it, so the lock check was not applicable in that run.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  11
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  9
 build    ``make all``                                            1
-test     ``make test`` (227 passed, 1 listed miss)               60
-check    ``make check``                                          below 1
-signoff  ``signoff run signoff/sram.toml``                       121
-total    wall time, 293.5 s of processor time                    192
+test     ``make test`` (235 passed, 1 listed miss)               59
+check    ``make check``                                          1
+signoff  ``signoff run signoff/sram.toml``                       113
+total    wall time, 282.9 s of processor time                    183
 =======  ======================================================  ========
 
-The run used 4.9 of the 90 core-minutes. In the sign-off stage the bitcell
+The run used 4.7 of the 90 core-minutes. In the sign-off stage the bitcell
 testbenches (four benches at five corners, the write bench at 20 more
-points for the crossing rows, and 40 mismatch samples at ss) took 93 s and
+points for the crossing rows, and 40 mismatch samples at ss) took 87 s and
 the four planted faults 26 s.
 
 
