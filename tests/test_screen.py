@@ -48,7 +48,7 @@ def test_margin_refuses_sweep_from_wrong_state(cases, tmp_path):
 
 
 def test_margin_fails_on_missing_table(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(screen.wrdata.MeasureError, match="no such file"):
         screen.margin(tmp_path, 1.8)
 
 

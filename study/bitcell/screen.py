@@ -23,6 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wicklay.cells import bitcell  # noqa: E402
+from wicklay.measure import wrdata  # noqa: E402
+
 NETLIST = ROOT / "build" / "spice" / "bitcell_asym6t.spice"
 DESCRIPTION = ROOT / "cells" / "bitcell_asym6t.yaml"
 
@@ -89,8 +91,9 @@ def plan(sizes):
 # flipped. Crossings spread over more than 50 mV leave the flip undecided.
 def margin(folder, vdd):
     """VDD less WBL where Q last crosses QB, in mV; None if it never does."""
-    data = np.loadtxt(folder / "sweep.txt", skiprows=1)
-    wbl, q, qb = data[:, 1], data[:, 2], data[:, 3]
+    path = folder / "sweep.txt"
+    block = wrdata.only(path)
+    wbl, q, qb = (wrdata.column(block, name, path) for name in ("v(wbl1)", "v(xw1.q)", "v(xw1.qb)"))
     difference = q - qb
     if difference[0] >= 0:
         raise SystemExit(f"screen: {folder} does not start with Q at 0")

@@ -51,8 +51,10 @@ def read(entry, where="bitcell"):
 # reach past the outline. The word-line poly contacts sit on the top and
 # bottom sides in the same way. Wells and implants stay inside.
 HALF = tech.rule("licon.1") / 2
-# Met2 track half width: via.1a with m2.5 on the long sides
+# Met2 track half width: via.1a with m2.5 on the long sides, and the room
+# that two tracks of a band take from centre to centre
 TRACK = tech.rule("via.1a") / 2 + tech.rule("m2.5")
+TRACK_ROOM = 2 * TRACK + tech.rule("m2.2")
 # Met1 pad half sizes over a via: along x and along y
 PAD_X = tech.rule("via.1a") / 2 + tech.rule("via.4a")
 PAD_Y = tech.rule("via.1a") / 2 + tech.rule("via.5a")
@@ -102,8 +104,7 @@ def plan(sizes):
     # Band D is never lower than its two met2 tracks need. A narrower PD2
     # keeps to the top of the band, beside the VSS contact, and its drain
     # widens to the full band one poly.4 space past the gate.
-    track_room = 2 * TRACK + tech.rule("m2.2")
-    p.band_d = s(max(w["PD2"], w["AR"] / 2 + track_room + tech.rule("licon.5c") + HALF), up=True)
+    p.band_d = s(max(w["PD2"], w["AR"] / 2 + TRACK_ROOM + tech.rule("licon.5c") + HALF), up=True)
     p.d1 = s(p.d0 + p.band_d)
     p.neck_d = s(p.g1 + l["PD2"] + POLY_TO_DIFF)
     p.height = s(p.d1 + POLY_CONTACT_SPACE + HALF)
@@ -128,8 +129,7 @@ def plan(sizes):
 def check(p):
     """Spacings that the formulas above do not hold by construction."""
     faults = []
-    track_room = 2 * TRACK + tech.rule("m2.2")
-    if p.y_q - p.y_wbl < track_room:
+    if p.y_q - p.y_wbl < TRACK_ROOM:
         faults.append("AW is too narrow for the WBL and VSS tracks")
     if p.qb - p.q < 2 * HALF + tech.rule("li.3"):
         faults.append("the Q and QB straps are closer than the li1 spacing")
