@@ -9,14 +9,14 @@ SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
 CELLS   := $(wildcard cells/*.yaml)
 
 # Netlists typed out by generators
-TYPED := bitcell_quad
+TYPED := bitcell_quad $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *mirror' cells/*.yaml))
 
 # Netlists drawn in xschem
 SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 
 SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all gds spice lef test check signoff figures clean
+.PHONY: all gds spice lef test check check-rings signoff figures clean
 
 all: gds lef spice
 
@@ -55,6 +55,9 @@ test:
 
 check: gds
 	$(PYTHON) -m wicklay check
+
+check-rings: gds
+	$(PYTHON) -m wicklay check rings
 
 signoff: all
 	signoff run signoff/sram.toml

@@ -142,3 +142,71 @@ The retention voltage is the lowest supply, on a 10 mV grid going down from
 1.00 V, at which both hold lobes are still open. A lobe narrower than 1 mV is
 taken as closed. The lobe of the state Q = 0 closes first, because the read
 side inverter's trip point is low.
+
+
+2. Primitives
+=============
+
+2.1 Description
+---------------
+
+The primitives are drawn from their YAML descriptions by ``wicklay.primitives``
+(``mos``, ``pair``, ``strap`` and ``ring``). A listed sample of each is a
+block with its own taps. Its terminals are brought up on met1 strips to met2
+buses that cross the whole cell, one bus a net, and each bus carries one pin
+centred on the met2 routing grid (pitch 0.46 um, offset 0.23 um). The
+outline is a whole number of grid pitches, so the sample's mirror image keeps
+every pin on the grid, and its buses join those of the sample where the two
+abut in x. A sample whose gate contact is at the bottom is the same cell
+mirrored in y.
+
+The guard ring's outer edge is the cell's outline. Two rings abutted side by
+side therefore share one side, and their merged tap is one polygon with two
+holes. The ring is at least 0.36 um wide, so that the contact rows of two
+abutted rings keep the mcon spacing. The strap tile of the bitcell rows
+(``strap_bitcell``) is drawn by a cell generator that places three generic
+strap strips at the rows and rails of the bitcell. Its GDS is the same, layer
+by layer, as that of the earlier strap generator (an XOR of the two is empty).
+
+2.2 Samples
+-----------
+
+The samples and their mirror blocks are listed in the table below. Sizes are
+the outlines in um. Every cell passed drc, lvs and pex in the sign-off stage
+of the CI run recorded in the design review (Section 2, CI stage times), and
+the own pin-grid, tap-distance and ring-closure checks of
+``python -m wicklay check`` in the same run.
+
+============  ===========  ===============================  =====================
+cell          size (um)    devices                          pins
+============  ===========  ===============================  =====================
+mos_nfet      3.22 x 2.30  nfet 4 x 1.00/0.15, body tap     D G S B
+mos_pfet      2.30 x 2.30  pfet 2 x 1.00/0.15, n-well tap,  D G S B
+                           gate contact below, drain first
+pair_nfet     3.22 x 3.22  two nfets 2 x 0.84/0.15 sharing  DA GA DB GB S B
+                           the source, body tap
+strap_ptap    3.22 x 2.76  p-tap strap 1.84 um, decap       VDD VSS
+                           nfet 2 x 0.84/0.50
+ring_nfet     3.22 x 3.22  nfet 2 x 1.00/0.15 in a p-tap    D G S B
+                           ring 0.36 um wide
+ring_pfet     3.22 x 3.22  pfet 2 x 1.00/0.15 in an n-tap   D G S B
+                           ring 0.36 um wide
+============  ===========  ===============================  =====================
+
+Each sample is also listed beside its mirror image in x (``NAME_x``, twice the
+width, the same pins), and ``ring_nfet_y`` holds ``ring_nfet`` below its
+mirror image in y. In ``ring_nfet_y`` the two rings share their seam, so the
+ring's net B is common and the pins of the two devices are D0 G0 S0 and
+D1 G1 S1.
+
+2.3 Planted fault
+-----------------
+
+The fault ``ring_segment_deleted`` deletes the right side of every ring, with
+its contacts. The ring is still one net, so in a copy of the project under
+that patch ``signoff run signoff/sram.toml --only drc,lvs,pex`` passed lvs and
+pex on all 16 cells and drc on ``ring_nfet``, ``ring_pfet`` and
+``ring_nfet_y``. Drc failed only on ``ring_nfet_x`` and ``ring_pfet_x``
+(m1.2), where the two via pads of the ring's bus that were left on the
+deleted sides face each other across the seam. The own ring-closure check
+(``make check-rings``) fails on all five ring cells.

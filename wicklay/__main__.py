@@ -7,25 +7,14 @@ import sys
 from pathlib import Path
 
 from wicklay import description
-from wicklay.cells import bitcell, quad
-from wicklay.checks import outline
+from wicklay.cells import mirror, quad
+from wicklay.checks import outline, pins, rings, taps
 from wicklay.description import DescriptionError
-from wicklay.primitives import strap
+from wicklay.generators import generate, ports
 from wicklay.views import lef
 
 ROOT = Path.cwd()
-
-
-def generate(name, root):
-    entry = description.load(root / "cells" / f"{name}.yaml")
-    kind = entry["generator"]
-    if kind == "bitcell":
-        return entry, bitcell.draw(entry)
-    if kind == "strap":
-        return entry, strap.draw(entry, root)
-    if kind == "quad":
-        return entry, quad.draw(entry, root)
-    raise DescriptionError(f"{name}: unknown generator {kind!r}")
+CHECKS = {"outline": outline, "pins": pins, "taps": taps, "rings": rings}
 
 
 def build(name, root, out):
@@ -46,11 +35,15 @@ def build(name, root, out):
 
 def netlist(name, root, out):
     entry = description.load(root / "cells" / f"{name}.yaml")
-    if entry["generator"] != "quad":
+    if entry["generator"] == "quad":
+        text = quad.netlist(entry)
+    elif entry["generator"] == "mirror":
+        text = mirror.netlist(entry, ports(mirror.read(entry)[0], root))
+    else:
         raise DescriptionError(f"{name}: its schematic is hand-drawn in xschem, not typed")
     folder = out / "spice"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.spice").write_text(quad.netlist(entry))
+    (folder / f"{name}.spice").write_text(text)
 
 
 def names(root):
@@ -67,7 +60,8 @@ def main(argv=None):
     making.add_argument("--all", action="store_true")
     typing = commands.add_parser("netlist")
     typing.add_argument("cells", nargs="+")
-    commands.add_parser("check")
+    judging = commands.add_parser("check")
+    judging.add_argument("checks", nargs="*", metavar="{" + ",".join(CHECKS) + "}")
     args = parser.parse_args(argv)
     out = args.out or args.root / "build"
 
@@ -84,10 +78,15 @@ def main(argv=None):
                 netlist(name, args.root, out)
                 print(f"typed {name}")
         else:
-            faults = outline.run(args.root, out)
-            for line in faults:
+            # Checked by hand, because argparse rejects an empty list against choices
+            unknown = [name for name in args.checks if name not in CHECKS]
+            if unknown:
+                parser.error(f"unknown check {', '.join(unknown)} (known: {', '.join(CHECKS)})")
+            chosen = [name for name in CHECKS if name in args.checks or not args.checks]
+            lines = [line for name in chosen for line in CHECKS[name].run(args.root, out)]
+            for line in lines:
                 print(line)
-            return 1 if any(line.startswith("FAIL") for line in faults) else 0
+            return 1 if any(line.startswith("FAIL") for line in lines) else 0
     except DescriptionError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

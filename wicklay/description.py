@@ -69,3 +69,14 @@ def device(entry, where, kind=None, extra=()):
         "w": length(entry["w"], f"{where}.w", tech.MIN_MODEL_W),
         "l": length(entry["l"], f"{where}.l", tech.MIN_MODEL_L),
     }
+
+
+def tap_distance(entry, where):
+    """A block's set tap distance: more than 0, at most the kit's latch-up rule."""
+    value = entry.get("tap_distance")
+    limit = tech.rule("latchup")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(f"{where}.tap_distance: {value!r} is not a distance in um")
+    if not 0 < value <= limit:
+        raise DescriptionError(f"{where}.tap_distance: {value} um is not within 0 and the kit's {limit} um")
+    return float(value)

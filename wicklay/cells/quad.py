@@ -6,7 +6,7 @@ from wicklay import description
 from wicklay.canvas import Canvas
 from wicklay.cells import bitcell
 from wicklay.description import DescriptionError, allow
-from wicklay.primitives import strap
+from wicklay.cells import strap_tile
 
 ROWS = 2
 COLUMNS = 2
@@ -14,7 +14,7 @@ COLUMNS = 2
 
 def read(entry):
     where = entry.get("cell", "quad")
-    allow(entry, ["cell", "generator", "row", "tile", "strap"], where)
+    allow(entry, ["cell", "generator", "row", "tile", "strap", "tap_distance"], where)
     for key in ("tile", "strap"):
         if not isinstance(entry.get(key), str):
             raise DescriptionError(f"{where}: '{key}' must name a cell")
@@ -27,13 +27,13 @@ def ports():
             + ["VDD", "VSS"])
 
 
-def draw(entry, root):
+def draw(entry, root, layout=None):
     tile_name, strap_name = read(entry)
     tile_entry = description.load(root / "cells" / f"{tile_name}.yaml")
     strap_entry = description.load(root / "cells" / f"{strap_name}.yaml")
-    canvas = Canvas(entry["cell"])
+    canvas = Canvas(entry["cell"], layout)
     tile = bitcell.draw(tile_entry, canvas.layout)
-    side = strap.draw(strap_entry, root, canvas.layout)
+    side = strap_tile.draw(strap_entry, root, canvas.layout)
     width, height = tile.size
     strap_width = side.size[0]
     plan = tile.plan

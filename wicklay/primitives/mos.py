@@ -4,7 +4,9 @@
 
 from dataclasses import dataclass, field
 
-from wicklay.description import DescriptionError, allow, device
+from wicklay.canvas import Canvas
+from wicklay.description import DescriptionError, allow, device, require, tap_distance
+from wicklay.primitives import route
 from wicklay.tech import sky130 as tech
 
 KEYS = ["type", "w", "l", "fingers", "gate_contact", "mirror", "tap"]
@@ -112,7 +114,9 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
     # Body tap beside the last column, across the full device width. A
     # mirrored device has its last column on the left.
     if size["tap"]:
-        tap_width = CONTACT + 2 * tech.rule("licon.5a")
+        # licon.7 across the strip, because the contact rows come within
+        # licon.5a of its ends
+        tap_width = CONTACT + 2 * tech.rule("licon.7")
         if size["mirror"]:
             tap_right = tech.snap(x - tech.rule("difftap.3"))
             tap_left = tech.snap(tap_right - tap_width)
@@ -139,7 +143,9 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
         pad = CONTACT + 2 * tech.rule("licon.8")
         pad_high = CONTACT + 2 * tech.rule("licon.8a")
         upwards = size["gate_contact"] == "top"
-        edge = top + tech.rule("licon.14") + half if upwards else bottom - tech.rule("licon.14") - half
+        # A p-diffusion keeps licon.9 and its implant's enclosure from the contact
+        space = tech.rule("licon.14") if size["type"] == "nfet" else tech.rule("licon.9") + tech.rule("nsd.5a")
+        edge = top + space + half if upwards else bottom - space - half
         centre = tech.snap((shape.gates[0][0] + shape.gates[-1][1]) / 2)
         # The bar starts past poly.4 so that it never widens against the diffusion
         clear = tech.rule("licon.14") - tech.rule("licon.8a")
@@ -152,3 +158,79 @@ def draw(canvas, entry, x=0.0, y=0.0, where="mos", implant=True):
         canvas.box("li1", centre - half - tech.rule("li.5"), edge - half, centre + half + tech.rule("li.5"), edge + half)
         shape.gate_contact = (centre, edge)
     return shape
+
+
+# ---------------------------------------------------------------------------
+# Sample block
+# ---------------------------------------------------------------------------
+
+SAMPLE_KEYS = ["cell", "generator", "row", "tap_distance", "device"]
+
+
+def terminals(shape, side="down", names=("S", "D")):
+    """Source and drain columns, body tap and gate contact of a drawn device.
+
+    Columns alternate from the first, which is the source. The gate goes
+    the other way from `side`.
+    """
+    low, high = shape.contact_rows[0], shape.contact_rows[-1]
+    found = [route.column(names[index % 2], x, low, high, side) for index, x in enumerate(shape.columns)]
+    if shape.tap:
+        centre = tech.snap((shape.tap[0] + shape.tap[2]) / 2)
+        found.append(route.column("B", centre, low, high, side))
+    if shape.gate_contact:
+        gate_x, gate_y = shape.gate_contact
+        found.append(route.Terminal("G", gate_x, gate_y, gate_y, "up" if side == "down" else "down"))
+    return found
+
+
+def edges(canvas, shapes, width):
+    """Implants of the outermost diffusion or tap out to the cell sides,
+    so that a mirrored neighbour's implant merges with them."""
+    around = tech.rule("nsd.5a")
+    pieces = []
+    for shape in shapes:
+        _, bottom, _, top = shape.diffusion
+        implant = tech.DEVICES[shape.type]["implant"]
+        pieces.append((shape.diffusion[0], shape.diffusion[2], implant, bottom, top))
+        if shape.tap:
+            body = "psdm" if shape.type == "nfet" else "nsdm"
+            pieces.append((shape.tap[0], shape.tap[2], body, bottom, top))
+    pieces.sort()
+    left, right = pieces[0], pieces[-1]
+    canvas.box(left[2], 0, left[3] - around, left[0] - around, left[4] + around)
+    canvas.box(right[2], right[1] + around, right[3] - around, width, right[4] + around)
+
+
+def ports(entry):
+    return ["D", "G", "S", "B"] if entry.get("device", {}).get("tap") else ["D", "G", "S"]
+
+
+def cell(entry, root=None, layout=None):
+    """A listed device: gate routed to the top, source, drain and body to
+    the bottom, each on a met2 bus across the cell. A gate contact at the
+    bottom is the same cell mirrored in y."""
+    where = entry.get("cell", "mos")
+    allow(entry, SAMPLE_KEYS, where)
+    require(entry, ["device", "tap_distance"], where)
+    tap_distance(entry, where)
+    size = read(entry["device"], f"{where}.device")
+    if size["gate_contact"] == "none":
+        raise DescriptionError(f"{where}.device: a sample needs its gate contact to reach a pin")
+    upright = {**entry["device"], "gate_contact": "top"}
+
+    canvas = Canvas(entry["cell"], layout)
+    holder = {}
+
+    def content(target, x, y):
+        shape = draw(target, upright, x, y, f"{where}.device")
+        holder["shape"] = shape
+        return terminals(shape)
+
+    plan = route.arrange(canvas, content)
+    edges(canvas, [holder["shape"]], plan.width)
+    if size["type"] == "pfet":
+        canvas.box("nwell", 0, 0, plan.width, plan.height)
+    route.finish(canvas, plan)
+    route.flip(canvas, y=size["gate_contact"] == "bottom")
+    return canvas

@@ -1,103 +1,152 @@
 # ---------------------------------------------------------------------------
-# strap.py  well and substrate strap tile with decoupling device
+# strap.py  n-tap or p-tap strip contacted to met1
 # ---------------------------------------------------------------------------
 
-from wicklay import description
+from dataclasses import dataclass
+
 from wicklay.canvas import Canvas
-from wicklay.cells import bitcell
-from wicklay.description import DescriptionError, allow
-from wicklay.primitives import mos
+from wicklay.description import DescriptionError, allow, length, require, tap_distance
+from wicklay.primitives import mos, route
 from wicklay.tech import sky130 as tech
 
+KEYS = ["type", "length", "contact_pitch"]
+TYPES = {"ptap": {"implant": "psdm", "device": "nfet"},
+         "ntap": {"implant": "nsdm", "device": "pfet"}}
+
 CONTACT = tech.rule("licon.1")
-# Implant stripe on each side that completes the neighbour tile's enclosure.
-# It is a full nsd.1 wide because the strap may end a row.
-STRIPE = tech.rule("nsd.1")
-# Tap and device keep-out from the sides
-MARGIN = tech.snap(STRIPE + tech.rule("nsd.5a"))
-TAP_HEIGHT = 0.31
-TAP_EDGE = 0.135
-BAR = 2 * (tech.rule("via.1a") / 2 + tech.rule("via.4a"))
+HALF = CONTACT / 2
+# Across the strip a contact needs licon.5a, along it licon.7
+WIDTH = tech.snap(CONTACT + 2 * tech.rule("licon.5a"))
+END = tech.rule("licon.7")
+LEAST_PITCH = tech.snap(tech.rule("licon.1") + tech.rule("licon.2"))
 
 
-def read(entry, root):
-    where = entry.get("cell", "strap")
-    allow(entry, ["cell", "generator", "row", "tile", "decap"], where)
-    tile = entry.get("tile")
-    if not isinstance(tile, str):
-        raise DescriptionError(f"{where}: 'tile' must name the tile cell that the strap serves")
-    served = description.load(root / "cells" / f"{tile}.yaml")
-    if served["generator"] != "bitcell":
-        raise DescriptionError(f"{where}: the strap serves bitcell tiles only, not {served['generator']}")
-    decap = mos.read(entry.get("decap"), f"{where}.decap")
-    if decap["type"] != "nfet" or decap["gate_contact"] != "top":
-        raise DescriptionError(f"{where}.decap: must be an nfet with its gate contact on top")
-    return bitcell.plan(bitcell.read(served, tile)), entry["decap"]
+@dataclass
+class Strap:
+    type: str
+    box: tuple
+    contacts: list
+    mcons: list = None
 
 
-def draw(entry, root, layout=None):
-    tile, decap = read(entry, root)
-    canvas = Canvas(entry["cell"], layout)
-    half = CONTACT / 2
-    H = tile.height
+def read(entry, where="strap"):
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{where}: a strap is a mapping of keys")
+    allow(entry, KEYS, where)
+    require(entry, KEYS, where)
+    if entry["type"] not in TYPES:
+        raise DescriptionError(f"{where}.type: {entry['type']!r} is not one of {', '.join(TYPES)}")
+    return {"type": entry["type"],
+            "length": length(entry["length"], f"{where}.length", tech.snap(CONTACT + 2 * END)),
+            "contact_pitch": length(entry["contact_pitch"], f"{where}.contact_pitch", LEAST_PITCH)}
 
-    # Decap sets the width; taps share its span
-    W = tech.snap(mos.length(decap) + 2 * MARGIN)
-    left, right = MARGIN, tech.snap(W - MARGIN)
-    centre = tech.snap(W / 2)
-    # The bar keeps m1.2 from the side pads that the tiles share across the side
-    bar = tech.snap(bitcell.PAD_X + tech.rule("m1.2") + BAR / 2)
 
-    # Wells and implants
-    cap = tech.snap(TAP_EDGE + TAP_HEIGHT + tech.rule("nsd.5a"))
-    canvas.box("nwell", 0, tile.nwell0, W, tile.nwell1)
-    for x0, x1 in ((0, STRIPE), (W - STRIPE, W)):
-        canvas.box("nsdm", x0, 0, x1, cap)
-        canvas.box("nsdm", x0, H - cap, x1, H)
-        canvas.box("psdm", x0, tile.nwell0, x1, tile.nwell1)
-    canvas.box("psdm", STRIPE, 0, W - STRIPE, cap)
-    canvas.box("psdm", STRIPE, H - cap, W - STRIPE, H)
-    canvas.box("nsdm", 0, cap, W, tile.nwell0)
-    canvas.box("nsdm", 0, tile.nwell1, W, H - cap)
-    canvas.box("nsdm", STRIPE, tile.nwell0, W - STRIPE, tile.nwell1)
+def positions(low, high, pitch):
+    """Contact centres that fit from low to high at the pitch, centred."""
+    count = max(1, int(round((high - low - CONTACT) / pitch, 6)) + 1)
+    span = (count - 1) * pitch
+    middle = (low + high) / 2
+    return [tech.snap(middle - span / 2 + index * pitch) for index in range(count)]
 
-    # Substrate taps at top and bottom, well tap in the middle
+
+def draw(canvas, entry, x=0.0, y=0.0, where="strap", vertical=False, width=WIDTH,
+         contacts=None, metal=True, implant=True):
+    """The strip from (x, y) along x, or along y when vertical.
+
+    contacts gives the contact centres along the strip in place of the
+    pitch, for a tile whose rails fix them. Without metal the strip stops
+    at li1.
+    """
+    size = read(entry, where)
+    run = size["length"]
+    if width < WIDTH - 1e-9:
+        raise DescriptionError(f"{where}: a strip {width} um wide cannot hold a contact")
+    start = y if vertical else x
+    across = tech.snap((x if vertical else y) + width / 2)
+    along = contacts or positions(tech.snap(start + END), tech.snap(start + run - END), size["contact_pitch"])
+
+    def box(layer, low, high, half):
+        if vertical:
+            canvas.box(layer, across - half, low, across + half, high)
+        else:
+            canvas.box(layer, low, across - half, high, across + half)
+
+    def point(position):
+        return (across, position) if vertical else (position, across)
+
+    box("tap", start, tech.snap(start + run), width / 2)
+    if implant:
+        around = tech.rule("nsd.5a")
+        box(TYPES[size["type"]]["implant"], start - around, start + run + around, width / 2 + around)
+    if size["type"] == "ntap" and implant:
+        around = tech.rule("difftap.10")
+        box("nwell", start - around, start + run + around, width / 2 + around)
+    for position in along:
+        canvas.licon(*point(position))
     li_over = tech.rule("li.5")
-    for y0 in (TAP_EDGE, H - TAP_EDGE - TAP_HEIGHT):
-        canvas.box("tap", left, y0, right, y0 + TAP_HEIGHT)
-        row = tech.snap(y0 + TAP_HEIGHT / 2)
-        canvas.licon(centre, row)
-        canvas.box("li1", bar - half, row - half, centre + half + li_over, row + half)
-        canvas.mcon(bar, row)
-    well_bottom = tech.snap(tile.nwell0 + tech.rule("difftap.10"))
-    well_top = tech.snap(tile.nwell1 - tech.rule("difftap.10"))
-    canvas.box("tap", left, well_bottom, right, well_top)
-    for row in (tile.y_b, tile.y_c):
-        canvas.licon(centre, row)
-        canvas.mcon(centre, row)
-        canvas.via(centre, row)
-    canvas.box("li1", centre - half, tile.y_b - half - li_over, centre + half, tile.y_c + half + li_over)
+    box("li1", along[0] - HALF - li_over, along[-1] + HALF + li_over, HALF)
+    strap = Strap(size["type"], (x, y, x + (width if vertical else run), y + (run if vertical else width)), along)
+    if metal:
+        strap.mcons = route.mcon_rows(along[0] - HALF, along[-1] + HALF)
+        for position in strap.mcons:
+            canvas.mcon(*point(position))
+        box("met1", strap.mcons[0] - HALF - route.END, strap.mcons[-1] + HALF + route.END, route.STRIP)
+    return strap
 
-    # Decoupling device: gate on VDD, source and drain on VSS
-    bottom = tech.snap(TAP_EDGE + TAP_HEIGHT + tech.rule("difftap.3"))
-    shown = mos.draw(canvas, decap, left, bottom, "decap", implant=False)
-    gate_x, gate_y = shown.gate_contact
-    canvas.mcon(gate_x, gate_y)
-    first = shown.contact_rows[0]
-    canvas.box("li1", bar - half, first - half, shown.columns[-1] + half, first + half)
-    canvas.mcon(bar, first)
 
-    # Supply wiring on met1 and met2
-    canvas.box("met1", centre - BAR / 2, gate_y - half - tech.rule("m1.5"), centre + BAR / 2, tile.y_c + bitcell.PAD_Y, "VDD")
-    # The bar runs side to side in y, so that straps stacked in a column share VSS
-    canvas.box("met1", bar - BAR / 2, 0, bar + BAR / 2, H, "VSS")
-    for row in (tile.y_q, tile.y_vssd):
-        canvas.via(bar, row)
-    track = bitcell.TRACK
-    canvas.pin("met2", "VSS", 0, tile.y_q - track, W, tile.y_q + track)
-    canvas.pin("met2", "VDD", 0, tile.y_b - track, W, tile.y_c + track)
-    canvas.pin("met2", "VSS", 0, tile.y_vssd - track, W, tile.y_vssd + track)
+# ---------------------------------------------------------------------------
+# Sample: a column strap beside a decap
+# ---------------------------------------------------------------------------
 
-    canvas.box("boundary", 0, 0, W, H)
-    canvas.size = (W, H)
+SAMPLE_KEYS = ["cell", "generator", "row", "tap_distance", "strap", "decap"]
+# Supply of the strap, and of the decap's gate, for each type
+NETS = {"ptap": ("VSS", "VDD"), "ntap": ("VDD", "VSS")}
+
+
+def ports(entry):
+    return ["VDD", "VSS"]
+
+
+def cell(entry, root=None, layout=None):
+    """A column strap on the right of a decap whose source and drain are
+    on the strap's supply and whose gate is on the other."""
+    where = entry.get("cell", "strap")
+    allow(entry, SAMPLE_KEYS, where)
+    require(entry, ["strap", "decap", "tap_distance"], where)
+    tap_distance(entry, where)
+    size = read(entry["strap"], f"{where}.strap")
+    decap = mos.read(entry["decap"], f"{where}.decap")
+    if decap["type"] != TYPES[size["type"]]["device"] or decap["tap"] or decap["gate_contact"] != "top":
+        raise DescriptionError(f"{where}.decap: a {size['type']} strap serves an "
+                               f"{TYPES[size['type']]['device']} with no tap of its own and its gate contact on top")
+    supply, gate = NETS[size["type"]]
+
+    canvas = Canvas(entry["cell"], layout)
+    holder = {}
+
+    def content(target, x, y):
+        shape = mos.draw(target, entry["decap"], x, y, f"{where}.decap")
+        holder["shape"] = shape
+        found = mos.terminals(shape, names=(supply, supply))
+        found[-1].net = gate
+        # Strip centred on the decap's height, past its diffusion by difftap.3
+        _, bottom, right, top = shape.diffusion
+        start = tech.snap((bottom + top) / 2 - size["length"] / 2)
+        strip = draw(target, entry["strap"], tech.snap(right + tech.rule("difftap.3")), start,
+                     f"{where}.strap", vertical=True)
+        holder["strip"] = strip
+        centre = tech.snap((strip.box[0] + strip.box[2]) / 2)
+        found.append(route.Terminal(supply, centre, strip.mcons[0], strip.mcons[-1], "down", contacted=False))
+        return found
+
+    plan = route.arrange(canvas, content)
+    shape, strip = holder["shape"], holder["strip"]
+    around = tech.rule("nsd.5a")
+    implant = TYPES[size["type"]]["implant"]
+    _, bottom, _, top = shape.diffusion
+    canvas.box(tech.DEVICES[shape.type]["implant"], 0, bottom - around, shape.diffusion[0] - around, top + around)
+    canvas.box(implant, strip.box[2] + around, strip.box[1] - around, plan.width, strip.box[3] + around)
+    if size["type"] == "ntap":
+        canvas.box("nwell", 0, 0, plan.width, plan.height)
+    route.finish(canvas, plan)
     return canvas

@@ -1,0 +1,149 @@
+# ---------------------------------------------------------------------------
+# ring.py  closed p-tap or n-tap guard ring
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from wicklay.canvas import Canvas
+from wicklay.description import DescriptionError, allow, length, require, tap_distance
+from wicklay.primitives import mos, route
+from wicklay.tech import sky130 as tech
+
+KEYS = ["type", "inner", "width", "contact_pitch"]
+TYPES = {"ptap": {"implant": "psdm", "device": "nfet"},
+         "ntap": {"implant": "nsdm", "device": "pfet"}}
+
+CONTACT = tech.rule("licon.1")
+HALF = CONTACT / 2
+# Two abutted rings share a side, so a ring is at least as wide as the
+# mcon pitch, to keep ct.2 between the contact rows of the two rings
+LEAST_WIDTH = tech.snap(tech.rule("ct.1") + tech.rule("ct.2"))
+LEAST_PITCH = tech.snap(tech.rule("ct.1") + tech.rule("ct.2"))
+END = tech.rule("licon.7")
+
+
+@dataclass
+class Ring:
+    type: str
+    width: float
+    inner: tuple
+    outer: tuple
+
+
+def read(entry, where="ring"):
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{where}: a ring is a mapping of keys")
+    allow(entry, KEYS, where)
+    require(entry, KEYS, where)
+    if entry["type"] not in TYPES:
+        raise DescriptionError(f"{where}.type: {entry['type']!r} is not one of {', '.join(TYPES)}")
+    inner = entry["inner"]
+    if not isinstance(inner, list) or len(inner) != 2:
+        raise DescriptionError(f"{where}.inner: must be [width, height] in um")
+    size = [length(value, f"{where}.inner", tech.rule("difftap.1")) for value in inner]
+    width = entry["width"]
+    if isinstance(width, (int, float)) and not isinstance(width, bool) and width < LEAST_WIDTH:
+        raise DescriptionError(f"{where}.width: {width} um is narrower than the {LEAST_WIDTH} um "
+                               "that a contacted tap shared by two abutted rings needs")
+    width = length(width, f"{where}.width", LEAST_WIDTH)
+    pitch = length(entry["contact_pitch"], f"{where}.contact_pitch", LEAST_PITCH)
+    return {"type": entry["type"], "inner": tuple(size), "width": width, "contact_pitch": pitch}
+
+
+def positions(low, high, pitch):
+    """Contact centres along a side from low to high, centred."""
+    count = max(1, int(round((high - low - CONTACT) / pitch, 6)) + 1)
+    span = (count - 1) * pitch
+    middle = (low + high) / 2
+    return [tech.snap(middle - span / 2 + index * pitch) for index in range(count)]
+
+
+def draw(canvas, entry, x=0.0, y=0.0, where="ring"):
+    """The ring around an inner box whose lower left corner is at (x, y)."""
+    size = read(entry, where)
+    width, pitch = size["width"], size["contact_pitch"]
+    x0, y0 = x, y
+    x1, y1 = tech.snap(x + size["inner"][0]), tech.snap(y + size["inner"][1])
+    outer = (tech.snap(x0 - width), tech.snap(y0 - width), tech.snap(x1 + width), tech.snap(y1 + width))
+    ring = Ring(size["type"], width, (x0, y0, x1, y1), outer)
+    left, bottom, right, top = outer
+
+    # Sides: bottom and top run the full outer width
+    sides = [(left, bottom, right, y0), (left, y1, right, top), (left, y0, x0, y1), (x1, y0, right, y1)]
+    for layer in ("tap", "li1", "met1"):
+        for side in sides:
+            canvas.box(layer, *side)
+
+    # Implant both sides of the tap, and the n-well over the whole ring
+    around = tech.rule("nsd.5a")
+    implant = TYPES[size["type"]]["implant"]
+    canvas.box(implant, left - around, bottom - around, right + around, y0 + around)
+    canvas.box(implant, left - around, y1 - around, right + around, top + around)
+    canvas.box(implant, left - around, y0 + around, x0 + around, y1 - around)
+    canvas.box(implant, x1 - around, y0 + around, right + around, y1 - around)
+    if size["type"] == "ntap":
+        well = tech.rule("difftap.10")
+        canvas.box("nwell", left - well, bottom - well, right + well, top + well)
+
+    # Contacts on the centre line of each side; the upright sides start one
+    # pitch from the corners, past the rows of the bottom and top
+    middle = width / 2
+    along = positions(left + END, right - END, pitch)
+    for row in (bottom + middle, top - middle):
+        for centre in along:
+            canvas.licon(centre, tech.snap(row))
+            canvas.mcon(centre, tech.snap(row))
+    first, last = bottom + middle + pitch, top - middle - pitch
+    if last >= first:
+        for centre in positions(tech.snap(first - HALF), tech.snap(last + HALF), pitch):
+            for column in (left + middle, right - middle):
+                canvas.licon(tech.snap(column), centre)
+                canvas.mcon(tech.snap(column), centre)
+    return ring
+
+
+# ---------------------------------------------------------------------------
+# Sample: a device in its ring
+# ---------------------------------------------------------------------------
+
+SAMPLE_KEYS = ["cell", "generator", "row", "tap_distance", "ring", "device"]
+
+
+def ports(entry):
+    return ["D", "G", "S", "B"]
+
+
+def cell(entry, root=None, layout=None):
+    where = entry.get("cell", "ring")
+    allow(entry, SAMPLE_KEYS, where)
+    require(entry, ["ring", "device", "tap_distance"], where)
+    tap_distance(entry, where)
+    size = read(entry["ring"], f"{where}.ring")
+    device = mos.read(entry["device"], f"{where}.device")
+    if device["type"] != TYPES[size["type"]]["device"]:
+        raise DescriptionError(f"{where}: a {size['type']} ring guards an {TYPES[size['type']]['device']}, "
+                               f"not a {device['type']}")
+    if device["tap"]:
+        raise DescriptionError(f"{where}.device: the ring is the body tap, so the device has none")
+    if device["gate_contact"] != "top":
+        raise DescriptionError(f"{where}.device: the gate contact of a guarded device is on top")
+    width = size["width"]
+    clear = tech.rule("m1.2") + route.VIA_REACH
+    frame = route.Frame(shapes=tech.snap(width + tech.rule("difftap.3") + tech.rule("nsd.5a")),
+                        tracks=tech.snap(width + clear))
+
+    canvas = Canvas(entry["cell"], layout)
+
+    def content(target, x, y):
+        return mos.terminals(mos.draw(target, entry["device"], x, y, f"{where}.device"))
+
+    plan = route.arrange(canvas, content, frame, extra=["B"])
+    plan.width = max(plan.width, route.on_pitch(size["inner"][0] + 2 * width))
+    plan.height = max(plan.height, route.on_pitch(size["inner"][1] + 2 * width))
+    inner = [tech.snap(plan.width - 2 * width), tech.snap(plan.height - 2 * width)]
+    draw(canvas, {**entry["ring"], "inner": inner}, width, width, f"{where}.ring")
+    row = plan.rows["B"]
+    for x in (width / 2, plan.width - width / 2):
+        plan.terminals.append(route.Terminal("B", tech.snap(x), row, row, "down", contacted=False))
+    route.finish(canvas, plan)
+    return canvas
