@@ -41,8 +41,9 @@ another supply or temperature is named.
        images in x and y.
      - The drc, lvs, pex and lef checks of ``signoff run signoff/sram.toml``
        on ``bitcell_asym6t``, ``strap_bitcell`` and ``bitcell_quad``. The own
-       pin-grid and tap checks are not built yet (``unbuilt:check:pin_grid``,
-       ``unbuilt:check:tap_distance``).
+       pin-grid and tap checks of ``python -m wicklay check`` pass over the
+       two tiles and print the reason, and the tap check judges
+       ``bitcell_quad`` and every primitive sample.
    * - 2
      - The area row reads the bounding box of every drawn layer (about
        10.7 um2 with shared edge contacts and n-well enclosure), not the
@@ -146,24 +147,24 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``c2d536b`` with an empty HOME, on 2 cores. The clone had no
-``../shared`` beside it, so the lock check was not applicable in that run.
+clone of commit ``549e487``, on 2 cores. The clone had no ``../shared`` beside
+it, so the lock check was not applicable in that run.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  9
-build    ``make all``                                            1
-test     ``make test`` (235 passed, 1 listed miss)               59
-check    ``make check``                                          1
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  6
+build    ``make all``                                            3
+test     ``make test`` (347 passed, 1 listed miss)               55
+check    ``make check``                                          2
 signoff  ``signoff run signoff/sram.toml``                       113
-total    wall time, 282.9 s of processor time                    183
+total    wall time                                               179
 =======  ======================================================  ========
 
-The run used 4.7 of the 90 core-minutes. In the sign-off stage the bitcell
-testbenches (four benches at five corners, the write bench at 20 more
-points for the crossing rows, and 40 mismatch samples at ss) took 87 s and
-the four planted faults 26 s.
+Processor time was not measured in this run. At 179 s of wall time on 2
+cores the run used at most 6.0 of the 90 core-minutes. In the sign-off stage
+the bitcell testbenches took 84 s and the five planted faults 28 s, and drc,
+lvs and pex of the 16 listed cells took 6 s each.
 
 
 3. Later review of the plan and the specification
@@ -227,9 +228,10 @@ in the table below.
      - moderate
      - The taps are expanded by a many-sided polygon inscribed in a circle
        of the set radius.
-     - A test case of the tap-distance check just past the limit on the
-       diagonal (``unbuilt:check:tap_distance``).
-     - not built yet
+     - The tap-distance cases of ``tests/test_taps.py`` just inside and just
+       past 15 um on the diagonal, for p-diffusion and for n-well, and the
+       largest distance compared with a hand calculation (4.472 um).
+     - built
 
 The 2x2 block ``bitcell_quad`` that is built now already follows the tile
 axes of case 3. Its word lines (``WWL0``, ``WWL1``, ``RWL0``, ``RWL1``) run

@@ -24,6 +24,10 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `bitcell_asym6t` | tile  | drawn in `xschem/`             |
 | `strap_bitcell`  | tile  | drawn in `xschem/`             |
 | `bitcell_quad`   | block | typed out by its generator     |
+| `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
+| the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
+
+`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pin grid, the tap distance and the guard-ring closure. `make check-rings` runs the last alone.
 
 The built views are written under `build/`, which is never committed.
 
