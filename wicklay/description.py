@@ -73,7 +73,9 @@ def device(entry, where, kind=None, extra=()):
 
 def tap_distance(entry, where):
     """A block's set tap distance: more than 0, at most the kit's latch-up rule."""
-    value = entry.get("tap_distance")
+    if "tap_distance" not in entry:
+        raise DescriptionError(f"{where}: tap_distance is missing")
+    value = entry["tap_distance"]
     limit = tech.rule("latchup")
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DescriptionError(f"{where}.tap_distance: {value!r} is not a distance in um")

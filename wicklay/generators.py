@@ -16,7 +16,7 @@ DRAW = {
     "pair":       pair.cell,
     "strap":      strap.cell,
     "ring":       ring.cell,
-    "mirror":     mirror.draw,
+    "mirror":     lambda entry, root, layout: mirror.draw(entry, root, layout, generate),
 }
 
 # Port order of the blocks that a typed netlist instantiates
@@ -28,8 +28,6 @@ def generate(name, root, layout=None):
     kind = entry["generator"]
     if kind not in DRAW:
         raise DescriptionError(f"{name}: unknown generator {kind!r}")
-    if kind == "mirror":
-        return entry, mirror.draw(entry, root, layout, generate)
     return entry, DRAW[kind](entry, root, layout)
 
 

@@ -64,7 +64,6 @@ def draw(entry, root, layout=None):
     # Substrate straps at top and bottom, one contact each, and the well
     # strap in the middle with its contacts on the VDD rails. The tile
     # draws the implant stripes and the wiring itself.
-    li_over = tech.rule("li.5")
     substrate = {"type": "ptap", "length": tech.snap(right - left), "contact_pitch": strap.LEAST_PITCH}
     for y0 in (TAP_EDGE, H - TAP_EDGE - TAP_HEIGHT):
         row = tech.snap(y0 + TAP_HEIGHT / 2)

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wicklay import description
+from wicklay.checks import failed
 
 # Label and pin purposes carry no mask shape of their own
 UNDRAWN = {5, 16}
@@ -93,7 +94,7 @@ def judge(name, gds, lef, limit=None):
     if limit is not None and area > limit:
         faults.insert(0, f"pitch area {area:.4f} um2 is above the specification's {limit:g} um2")
     if faults:
-        return f"FAIL outline {name}: " + "; ".join(faults[:4]) + ("; and more" if len(faults) > 4 else "")
+        return failed("outline", name, faults)
     held = f", within {limit:g} um2" if limit is not None else ""
     return (f"PASS outline {name}: pitch {width:.3f} x {height:.3f} um ({area:.4f} um2{held}), "
             f"shapes shared past a side reach {reach * dbu:.3f} um")

@@ -5,6 +5,7 @@
 import klayout.db as db
 
 from wicklay import description
+from wicklay.checks import failed
 from wicklay.description import DescriptionError
 from wicklay.tech import sky130 as tech
 
@@ -121,7 +122,7 @@ def judge(name, gds):
             faults.append(f"{where} is outside every met2 pin shape")
 
     if faults:
-        return f"FAIL pins {name}: " + "; ".join(faults[:4]) + ("; and more" if len(faults) > 4 else "")
+        return failed("pins", name, faults)
     return (f"PASS pins {name}: {len(shapes)} met2 pin shapes on the {tech.ROUTING_PITCH} um grid, "
             f"{len(labels)} labels inside them")
 

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from wicklay import description
 from wicklay.canvas import Canvas
+from wicklay.checks import failed
 from wicklay.checks.pins import described, guarded, open_top, region
 from wicklay.tech import sky130 as tech
 
@@ -151,7 +152,7 @@ def judge(name, gds, rings):
     more, counts = in_block(layout, cell, rings)
     faults += more
     if faults:
-        return f"FAIL rings {name}: " + "; ".join(faults[:4]) + ("; and more" if len(faults) > 4 else "")
+        return failed("rings", name, faults)
     return f"PASS rings {name}: closed alone and in the block, " + ", ".join(counts)
 
 

@@ -6,6 +6,8 @@ import math
 
 import klayout.db as db
 
+from wicklay import description
+from wicklay.checks import failed
 from wicklay.checks.pins import described, guarded, open_top, region
 from wicklay.tech import sky130 as tech
 
@@ -13,16 +15,8 @@ TILE = "a tile is tapless by design and is judged between straps by sign-off"
 
 
 def limit(entry, name):
-    """The block's tap_distance in um: a number above 0, at most the kit's latch-up rule."""
-    most = tech.rule("latchup")
-    if "tap_distance" not in entry:
-        raise ValueError(f"cells/{name}.yaml has no tap_distance")
-    value = entry["tap_distance"]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"tap_distance {value!r} is not a distance in um")
-    if not 0 < value <= most:
-        raise ValueError(f"tap_distance {value} um is not above 0 and at most the kit's {most:g} um")
-    return float(value)
+    """The block's tap_distance in um, read as the generators read it."""
+    return description.tap_distance(entry, f"cells/{name}.yaml")
 
 
 def circle(radius, step):
@@ -110,7 +104,7 @@ def judge(name, gds, distance):
             found.append(f"{kind} within {radius * dbu:.3f} um of {tap_name}")
 
     if faults:
-        return f"FAIL taps {name}: " + "; ".join(faults[:4]) + ("; and more" if len(faults) > 4 else "")
+        return failed("taps", name, faults)
     return f"PASS taps {name}: " + ", ".join(found) + f" (limit {distance:g} um)"
 
 

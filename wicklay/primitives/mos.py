@@ -55,12 +55,7 @@ def read(entry, where="mos"):
 
 def contact_rows(bottom, top):
     """Contact centres that fit in a diffusion strip from bottom to top."""
-    room = top - bottom - 2 * ENCLOSURE
-    # Rounded first, because a row that fits exactly must not be lost to a float floor
-    count = max(1, int(round((room - CONTACT) / CONTACT_PITCH, 6)) + 1)
-    span = (count - 1) * CONTACT_PITCH
-    middle = (bottom + top) / 2
-    return [tech.snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
+    return route.centred(bottom + ENCLOSURE, top - ENCLOSURE, CONTACT_PITCH)
 
 
 def length(size):

@@ -49,7 +49,7 @@ def names(shared):
 
 def draw(canvas, entry, x=0.0, y=0.0, where="pair"):
     """Device A from (x, y), then B from A's last column. Returns both
-    devices' terminals, the shared net first."""
+    drawn devices and their terminals."""
     size = read(entry, where)
     fingers = size["fingers"]
     common, other_a, other_b = names(size["shared"])

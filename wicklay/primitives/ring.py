@@ -6,12 +6,11 @@ from dataclasses import dataclass
 
 from wicklay.canvas import Canvas
 from wicklay.description import DescriptionError, allow, length, require, tap_distance
-from wicklay.primitives import mos, route
+from wicklay.primitives import mos, route, strap
 from wicklay.tech import sky130 as tech
 
 KEYS = ["type", "inner", "width", "contact_pitch"]
-TYPES = {"ptap": {"implant": "psdm", "device": "nfet"},
-         "ntap": {"implant": "nsdm", "device": "pfet"}}
+TYPES = strap.TYPES
 
 CONTACT = tech.rule("licon.1")
 HALF = CONTACT / 2
@@ -41,21 +40,9 @@ def read(entry, where="ring"):
     if not isinstance(inner, list) or len(inner) != 2:
         raise DescriptionError(f"{where}.inner: must be [width, height] in um")
     size = [length(value, f"{where}.inner", tech.rule("difftap.1")) for value in inner]
-    width = entry["width"]
-    if isinstance(width, (int, float)) and not isinstance(width, bool) and width < LEAST_WIDTH:
-        raise DescriptionError(f"{where}.width: {width} um is narrower than the {LEAST_WIDTH} um "
-                               "that a contacted tap shared by two abutted rings needs")
-    width = length(width, f"{where}.width", LEAST_WIDTH)
+    width = length(entry["width"], f"{where}.width", LEAST_WIDTH)
     pitch = length(entry["contact_pitch"], f"{where}.contact_pitch", LEAST_PITCH)
     return {"type": entry["type"], "inner": tuple(size), "width": width, "contact_pitch": pitch}
-
-
-def positions(low, high, pitch):
-    """Contact centres along a side from low to high, centred."""
-    count = max(1, int(round((high - low - CONTACT) / pitch, 6)) + 1)
-    span = (count - 1) * pitch
-    middle = (low + high) / 2
-    return [tech.snap(middle - span / 2 + index * pitch) for index in range(count)]
 
 
 def draw(canvas, entry, x=0.0, y=0.0, where="ring"):
@@ -88,14 +75,14 @@ def draw(canvas, entry, x=0.0, y=0.0, where="ring"):
     # Contacts on the centre line of each side; the upright sides start one
     # pitch from the corners, past the rows of the bottom and top
     middle = width / 2
-    along = positions(left + END, right - END, pitch)
+    along = route.centred(left + END, right - END, pitch)
     for row in (bottom + middle, top - middle):
         for centre in along:
             canvas.licon(centre, tech.snap(row))
             canvas.mcon(centre, tech.snap(row))
     first, last = bottom + middle + pitch, top - middle - pitch
     if last >= first:
-        for centre in positions(tech.snap(first - HALF), tech.snap(last + HALF), pitch):
+        for centre in route.centred(tech.snap(first - HALF), tech.snap(last + HALF), pitch):
             for column in (left + middle, right - middle):
                 canvas.licon(tech.snap(column), centre)
                 canvas.mcon(tech.snap(column), centre)

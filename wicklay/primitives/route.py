@@ -39,12 +39,19 @@ def on_pitch(value):
     return round(math.ceil(round(value / PITCH, 6)) * PITCH, 6)
 
 
-def mcon_rows(low, high):
-    """Mcon centres that fit in li1 from low to high, centred."""
-    count = max(1, int(round((high - low - CONTACT) / MCON_PITCH, 6)) + 1)
-    span = (count - 1) * MCON_PITCH
+def centred(low, high, pitch):
+    """Centres of contacts that fit from low to high at the pitch, centred.
+    A licon and an mcon are the same 0.17 um square. Rounded first, because a row that fits exactly must not be lost to a
+    float floor."""
+    count = max(1, int(round((high - low - CONTACT) / pitch, 6)) + 1)
+    span = (count - 1) * pitch
     middle = (low + high) / 2
-    return [tech.snap(middle - span / 2 + index * MCON_PITCH) for index in range(count)]
+    return [tech.snap(middle - span / 2 + index * pitch) for index in range(count)]
+
+
+def mcon_rows(low, high):
+    """Mcon centres that fit in li1 from low to high."""
+    return centred(low, high, MCON_PITCH)
 
 
 @dataclass

@@ -41,14 +41,6 @@ def read(entry, where="strap"):
             "contact_pitch": length(entry["contact_pitch"], f"{where}.contact_pitch", LEAST_PITCH)}
 
 
-def positions(low, high, pitch):
-    """Contact centres that fit from low to high at the pitch, centred."""
-    count = max(1, int(round((high - low - CONTACT) / pitch, 6)) + 1)
-    span = (count - 1) * pitch
-    middle = (low + high) / 2
-    return [tech.snap(middle - span / 2 + index * pitch) for index in range(count)]
-
-
 def draw(canvas, entry, x=0.0, y=0.0, where="strap", vertical=False, width=WIDTH,
          contacts=None, metal=True, implant=True):
     """The strip from (x, y) along x, or along y when vertical.
@@ -63,7 +55,7 @@ def draw(canvas, entry, x=0.0, y=0.0, where="strap", vertical=False, width=WIDTH
         raise DescriptionError(f"{where}: a strip {width} um wide cannot hold a contact")
     start = y if vertical else x
     across = tech.snap((x if vertical else y) + width / 2)
-    along = contacts or positions(tech.snap(start + END), tech.snap(start + run - END), size["contact_pitch"])
+    along = contacts or route.centred(tech.snap(start + END), tech.snap(start + run - END), size["contact_pitch"])
 
     def box(layer, low, high, half):
         if vertical:
