@@ -9,16 +9,20 @@ SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
 CELLS   := $(wildcard cells/*.yaml)
 
 # Netlists typed out by generators
-TYPED := bitcell_quad $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *mirror' cells/*.yaml))
+TYPED := bitcell_quad $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *\(mirror\|array\)' cells/*.yaml))
 
 # Netlists drawn in xschem
 SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 
 SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all gds spice lef test check check-rings signoff figures clean
+# Behavioural models of the arrays
+ARRAYS  := $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *array' cells/*.yaml))
+VERILOG := $(ARRAYS:%=$(BUILD)/verilog/%.v)
 
-all: gds lef spice
+.PHONY: all gds spice lef verilog test check check-rings signoff figures clean
+
+all: gds lef spice verilog
 
 include mk/xschem.mk
 
@@ -45,6 +49,15 @@ spice: $(SPICE)
 
 $(TYPED:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: $(SOURCES) $(CELLS)
 	$(PYTHON) -m wicklay netlist $*
+
+# ---------------------------------------------------------------------------
+# Behavioural models
+# ---------------------------------------------------------------------------
+
+verilog: $(VERILOG)
+
+$(BUILD)/verilog/%.v: cells/%.yaml $(SOURCES)
+	$(PYTHON) -m wicklay verilog $*
 
 # ---------------------------------------------------------------------------
 # Verification

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# __main__.py  command line: build, netlist and check
+# __main__.py  command line: build, netlist, verilog and check
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -7,11 +7,11 @@ import sys
 from pathlib import Path
 
 from wicklay import description
-from wicklay.cells import mirror, quad
+from wicklay.cells import array, mirror, quad
 from wicklay.checks import outline, pins, rings, taps
 from wicklay.description import DescriptionError
 from wicklay.generators import generate, ports
-from wicklay.views import lef
+from wicklay.views import lef, verilog
 
 ROOT = Path.cwd()
 CHECKS = {"outline": outline, "pins": pins, "taps": taps, "rings": rings}
@@ -30,6 +30,10 @@ def build(name, root, out):
         lef_folder.mkdir(parents=True, exist_ok=True)
         (lef_folder / f"{name}.lef").write_text(lef.macro(canvas))
         (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(canvas.size[1]))
+    elif entry["generator"] == "array":
+        lef_folder = out / "lef"
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        (lef_folder / f"{name}.lef").write_text(lef.block(canvas, canvas.obstruction))
     return canvas
 
 
@@ -37,6 +41,8 @@ def netlist(name, root, out):
     entry = description.load(root / "cells" / f"{name}.yaml")
     if entry["generator"] == "quad":
         text = quad.netlist(entry)
+    elif entry["generator"] == "array":
+        text = array.netlist(entry, root)
     elif entry["generator"] == "mirror":
         text = mirror.netlist(entry, ports(mirror.read(entry)[0], root))
     else:
@@ -44,6 +50,14 @@ def netlist(name, root, out):
     folder = out / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.spice").write_text(text)
+
+
+def behaviour(name, root, out):
+    path = out / "verilog" / f"{name}.v"
+    path.unlink(missing_ok=True)
+    text = verilog.module(description.load(root / "cells" / f"{name}.yaml"))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def names(root):
@@ -60,6 +74,8 @@ def main(argv=None):
     making.add_argument("--all", action="store_true")
     typing = commands.add_parser("netlist")
     typing.add_argument("cells", nargs="+")
+    modelling = commands.add_parser("verilog")
+    modelling.add_argument("cells", nargs="+")
     judging = commands.add_parser("check")
     judging.add_argument("checks", nargs="*", metavar="{" + ",".join(CHECKS) + "}")
     args = parser.parse_args(argv)
@@ -77,6 +93,10 @@ def main(argv=None):
             for name in args.cells:
                 netlist(name, args.root, out)
                 print(f"typed {name}")
+        elif args.command == "verilog":
+            for name in args.cells:
+                behaviour(name, args.root, out)
+                print(f"modelled {name}")
         else:
             # Checked by hand, because argparse rejects an empty list against choices
             unknown = [name for name in args.checks if name not in CHECKS]

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from wicklay import description
-from wicklay.cells import bitcell, mirror, quad, strap_tile
+from wicklay.cells import array, bitcell, mirror, quad, strap_tile
 from wicklay.description import DescriptionError
 from wicklay.primitives import mos, pair, ring, strap
 
@@ -12,6 +12,7 @@ DRAW = {
     "bitcell":    lambda entry, root, layout: bitcell.draw(entry, layout),
     "strap_tile": strap_tile.draw,
     "quad":       quad.draw,
+    "array":      array.draw,
     "mos":        mos.cell,
     "pair":       pair.cell,
     "strap":      strap.cell,

@@ -50,6 +50,8 @@ def named(root, name, entry, seen=()):
     kind = entry["generator"]
     if kind == "ring":
         return [(name, *guarded_device(entry, name))]
+    if kind == "array":
+        return [array_ring(root, name, entry)]
     if kind != "mirror":
         return []
     sample, axis = entry.get("sample"), entry.get("axis")
@@ -61,6 +63,15 @@ def named(root, name, entry, seen=()):
         raise ValueError(f"{name}: the samples loop back to {sample}")
     copied = description.load(root / "cells" / f"{sample}.yaml")
     return 2 * named(root, sample, copied, (*seen, name))
+
+def array_ring(root, name, entry):
+    """The array's ring as drawn, around every device of the array."""
+    from wicklay.cells import array
+    try:
+        drawn, gates = array.guarded_gates(entry, root)
+    except description.DescriptionError as error:
+        raise ValueError(str(error)) from None
+    return name, drawn, drawn["type"], gates
 
 # ---------------------------------------------------------------------------
 # Ring closure
