@@ -210,3 +210,128 @@ pex on all 16 cells and drc on ``ring_nfet``, ``ring_pfet`` and
 (m1.2), where the two via pads of the ring's bus that were left on the
 deleted sides face each other across the seam. The own ring-closure check
 (``make check-rings``) fails on all five ring cells.
+
+
+3. Arrays
+=========
+
+3.1 Description
+---------------
+
+An array is ``rows`` words of ``columns`` bits of ``bitcell_asym6t``, drawn
+by the tiler from a YAML description (``generator: array``). The bitlines of
+the bitcell run along the tile's x and its word lines along its y, so a word
+is a column of tiles and a bit is a row of tiles. Tiles are mirrored in x on
+odd words and in y on odd bits, so that side and word-line contacts are
+shared with the neighbours. Every row of tiles ends in a ``strap_bitcell``
+at each side, whose n-tap and p-taps serve the row's wells. More straps are
+placed between words where the description's ``tap_distance`` needs them,
+and the number of words between two straps is kept even, so that every
+strap faces the write side of a tile. At 15 um the straps at the ends serve
+up to 22 words. No edge cell is needed, because every tile draws its shared
+contacts whole and the end straps carry the implant stripes that complete
+the outer tiles.
+
+The core is held in a p-tap guard ring 0.36 um wide, drawn by the ring
+primitive, whose outer edge is the block outline. The VSS bars of the end
+straps join the ring on met1. The VDD rails of the rows are joined on a met1
+bus between the ring and the left straps. Every signal leaves the ring on
+met2, and every pin is a 0.26 um met2 square over the ring with its centre
+on the met2 routing grid (pitch 0.46 um, offset 0.23 um). The bitlines leave
+on the left edge, each jogging to its nearest grid track, and the word lines
+leave on the bottom edge, each jogging right to the next track on a
+staircase of up to four levels. VDD and VSS are pinned on the top edge.
+
+The ports of an array of R words and C bits are given in the table below.
+
+===============  ======  =========================================
+port             kind    function
+===============  ======  =========================================
+WBL0 .. WBLC-1   input   write bitline of each bit
+RBL0 .. RBLC-1   inout   read bitline of each bit, precharged outside
+WWL0 .. WWLR-1   input   write word line of each word, active high
+RWL0 .. RWLR-1   input   read word line of each word, active high
+VDD              supply  1.8 V, cell supply
+VSS              ground  also the guard ring
+===============  ======  =========================================
+
+Every column of a word is written at once, so no cell is half-selected. The
+read is precharged. RBL must be at VDD before RWL rises.
+
+
+3.2 Listed arrays
+-----------------
+
+The listed arrays are given in the table below. The figures come from one
+run of ``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit
+``2e9ede4``, in which both arrays passed drc (KLayout deck and Magic full
+rules), lvs, pex and lef, and from ``python -m wicklay check`` on the same
+build. The wiring capacitance is sign-off's total of the capacitors that
+Magic extracts (capacitance only).
+
+==========  =====  ====  =============  ========  ============  =======  =========
+cell        words  bits  size (um)      area      wiring (fF)   pins     straps
+                                        (um2)
+==========  =====  ====  =============  ========  ============  =======  =========
+array_8x8   8      8     16.10 x 48.76  801.31    277.2         34       2 a bit
+array_8x16  8      16    16.10 x 93.38  1530.85   547.2         50       2 a bit
+==========  =====  ====  =============  ========  ============  =======  =========
+
+The core of each array is a whole number of tile pitches: 8 x 1.255 um of
+bitcells and 2 x 1.69 um of straps by the bits times 5.57 um. The rest of the
+outline is the ring, its clearance, the VDD bus and the word-line staircase,
+brought up to a whole number of grid pitches. An array of 8 words drawn with
+a tap distance of 5 um (three straps a bit) passed drc and lvs in a copy of
+the project, outside CI.
+
+
+3.3 Views
+---------
+
+Each array has the views given in the table below. All are built by
+``make`` and none is committed.
+
+==============  ==============================  =================================
+view            file                            written from
+==============  ==============================  =================================
+layout          ``build/gds/NAME.gds``          the tiler
+netlist         ``build/spice/NAME.spice``      the tiler (typed instances)
+abstract        ``build/lef/NAME.lef``          the layout
+behaviour       ``build/verilog/NAME.v``        the description alone
+==============  ==============================  =================================
+
+The LEF is a ``CLASS BLOCK`` macro. Each pin is the met2 of its net outside
+an obstruction that covers met2 inside the ring, and li1 and met1 are
+obstructed over the whole outline.
+
+The Verilog module has the ports of Section 3.1, in the order of the table.
+It models the write of a word while WWL is 1 (QB takes the complement of
+WBL), and a read that pulls RBL to 0 where the selected cell holds QB = 0 and
+otherwise leaves RBL undriven, so that several selected words give the wired
+AND. A word line that is neither 0 nor 1 makes every cell it could change
+unknown, and a supply other than VDD = 1 and VSS = 0 clears the array to
+unknown. The module is written from the description's rows and columns and
+not from the tiler, so a test holds the pins of the GDS, the LEF and the
+typed netlist against it, by kind and by name.
+
+
+3.4 Planted faults
+------------------
+
+The planted faults of the arrays are given in the table below. Both were
+caught in the sign-off run of Section 3.2.
+
+================  =============================================  ==============================
+fault             planted by                                     caught by
+================  =============================================  ==============================
+short_wbl_wwl     one met2 box joining WWL0 below the array to   lvs of ``array_8x8`` (the ports
+                  the track of WBL0, added to the built GDS      WBL0 and WWL0 are shorted)
+tiler_transposed  a patch that lays words along the tile rows,   ``tests/test_views.py`` (the
+                  so ``array_8x16`` is drawn as 16 words of 8    views of ``array_8x16``
+                  bits                                           disagree by kind)
+================  =============================================  ==============================
+
+Under ``tiler_transposed`` the layout and the typed netlist agree, and in a
+copy of the project drc and lvs passed on both arrays, as did the own
+pin-grid, tap-distance and ring-closure checks. Only the Verilog, which
+follows the description, shows the fault.

@@ -147,24 +147,24 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``549e487``, on 2 cores. The clone had no ``../shared`` beside
-it, so the lock check was not applicable in that run.
+clone of commit ``2e9ede4``, on 2 cores, with an empty HOME and the locked
+specification beside the clone, so that the lock check ran.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  6
-build    ``make all``                                            3
-test     ``make test`` (347 passed, 1 listed miss)               55
-check    ``make check``                                          2
-signoff  ``signoff run signoff/sram.toml``                       113
-total    wall time                                               179
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  14
+build    ``make all``                                            6
+test     ``make test`` (473 passed, 1 listed miss)               87
+check    ``make check``                                          4
+signoff  ``signoff run signoff/sram.toml``                       170
+total    wall time                                               281
 =======  ======================================================  ========
 
-Processor time was not measured in this run. At 179 s of wall time on 2
-cores the run used at most 6.0 of the 90 core-minutes. In the sign-off stage
-the bitcell testbenches took 84 s and the five planted faults 28 s, and drc,
-lvs and pex of the 16 listed cells took 6 s each.
+The run took 7.3 core-minutes of processor time (6.8 user and 0.5 system),
+of the 90 core-minutes. In the sign-off stage the bitcell testbenches took
+124 s and the seven planted faults 46 s, and drc, lvs and pex of the 18
+listed cells, the two arrays among them, took 10 to 12 s each.
 
 
 3. Later review of the plan and the specification
@@ -217,9 +217,16 @@ in the table below.
      - moderate
      - YAML ``rows`` are word lines and ``columns`` are bits, mapped to the
        tile axes in one place of the tiler.
-     - A listed 8x16 array whose pin counts are checked against its
-       Verilog (``unbuilt:primitive:tiler``).
-     - not built yet
+     - ``tests/test_views.py`` holds the pins of the GDS, the LEF and the
+       typed netlist of ``array_8x8`` and ``array_8x16`` against the
+       Verilog, which is written from the description alone, by kind and by
+       name. The fault ``tiler_transposed`` swaps the tiler's mapping. In a
+       copy of the project under that patch, ``array_8x16`` came out as 16
+       words of 8 bits and passed drc and lvs (``signoff run
+       signoff/sram.toml --only drc,lvs``) and the own checks, while six
+       cases of ``tests/test_views.py`` failed ("views of array_8x16
+       disagree by kind"). The fault is caught in every sign-off run.
+     - built
    * - 4
      - The tap-distance check accepts points up to 1.41 times too far,
        because taps sized by a square reach 1.41 times the distance on the
@@ -233,6 +240,7 @@ in the table below.
        largest distance compared with a hand calculation (4.472 um).
      - built
 
-The 2x2 block ``bitcell_quad`` that is built now already follows the tile
-axes of case 3. Its word lines (``WWL0``, ``WWL1``, ``RWL0``, ``RWL1``) run
-along y and its bitlines (``WBL0``, ``WBL1``, ``RBL0``, ``RBL1``) along x.
+The 2x2 block ``bitcell_quad`` and the arrays follow the tile axes of
+case 3. Their word lines run along y and their bitlines along x, and the
+one function ``tiler.axes`` maps the description's rows and columns onto
+them.

@@ -24,8 +24,11 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `bitcell_asym6t` | tile  | drawn in `xschem/`             |
 | `strap_bitcell`  | tile  | drawn in `xschem/`             |
 | `bitcell_quad`   | block | typed out by its generator     |
+| `array_8x8`, `array_8x16` | block, words by bits in a p-tap ring | typed out by the tiler |
 | `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
+
+An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDD and VSS on the top edge.
 
 `python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pin grid, the tap distance and the guard-ring closure. `make check-rings` runs the last alone.
 
@@ -34,8 +37,9 @@ The built views are written under `build/`, which is never committed.
 | view      | folder         | written for                |
 | --------- | -------------- | -------------------------- |
 | layout    | `build/gds/`   | every cell in `cells/`     |
-| abstract  | `build/lef/`   | every tile                 |
+| abstract  | `build/lef/`   | every tile and array       |
 | netlist   | `build/spice/` | every schematic            |
+| behaviour | `build/verilog/` | every array, from its description alone |
 
 ## 2. Tools
 
@@ -60,6 +64,7 @@ The netlists, extraction and sign-off use the tools below, which must be on `PAT
 | Magic   | 8.3     |
 | Netgen  | 1.5     |
 | KLayout | 0.30    |
+| Icarus Verilog | 13 |
 
 The sign-off command `signoff` is needed by the project but is not shipped with it.
 
