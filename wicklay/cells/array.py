@@ -59,7 +59,7 @@ def ports(words, bits):
             + ["VDD", "VSS"])
 
 
-def layout(entry, root, canvas):
+def arrange(entry, root, canvas):
     """The tile, the strap and the plan, drawn into the canvas's layout."""
     words, bits, tile_entry, strap_entry, distance, guard = read(entry, root)
     tile = bitcell.draw(tile_entry, canvas.layout)
@@ -77,9 +77,9 @@ def ring_entry(plan, guard):
     return {**guard, "inner": [round(right - left, 6), round(top - bottom, 6)]}
 
 
-def draw(entry, root, layout_=None):
-    canvas = Canvas(entry["cell"], layout_)
-    tile, strap, plan, guard = layout(entry, root, canvas)
+def draw(entry, root, layout=None):
+    canvas = Canvas(entry["cell"], layout)
+    tile, strap, plan, guard = arrange(entry, root, canvas)
     tiler.place(canvas, plan, tile, strap)
     tiler.through_straps(canvas, plan, strap)
     tiler.word_line_pins(canvas, plan)
@@ -98,8 +98,7 @@ def draw(entry, root, layout_=None):
 
 def guarded_gates(entry, root):
     """(ring mapping as drawn, gates inside it): every device of the array."""
-    canvas = Canvas(entry["cell"])
-    _, _, plan, guard = layout(entry, root, canvas)
+    _, _, plan, guard = arrange(entry, root, Canvas(entry["cell"]))
     strap = description.load(root / "cells" / f"{entry['strap']}.yaml")
     fingers = strap["decap"].get("fingers", 1)
     gates = plan.words * plan.bits * len(bitcell.ROLES) + len(plan.straps) * plan.bits * fingers
@@ -108,9 +107,8 @@ def guarded_gates(entry, root):
 
 def netlist(entry, root):
     """The array's schematic, typed from the same words and bits as its layout."""
-    words, bits, _, _, _, _ = read(entry, root)
-    canvas = Canvas(entry["cell"])
-    _, _, plan, _ = layout(entry, root, canvas)
+    _, _, plan, _ = arrange(entry, root, Canvas(entry["cell"]))
+    words, bits = plan.words, plan.bits
     lines = [f"* {entry['cell']}  typed by wicklay.cells.array from cells/{entry['cell']}.yaml",
              f".subckt {entry['cell']} {' '.join(ports(words, bits))}"]
     for word in range(words):

@@ -32,6 +32,9 @@ LEVEL = 0.45
 LEVEL_PITCH = PITCH
 # Least met2 spacing that the jogs keep
 SPACE_2 = tech.rule("m2.2")
+# Wires that meet a strap's rail run this far into it, so that the two
+# shapes overlap rather than only abut
+INTO = 0.01
 
 
 @dataclass
@@ -122,10 +125,6 @@ def grid_nearest(value):
     return round(OFFSET + PITCH * round((value - OFFSET) / PITCH), 6)
 
 
-def on_pitch(value):
-    return route.on_pitch(value)
-
-
 def vias(low, high):
     """Via centres along a met2 rail from low to high, centred."""
     count = max(1, int(math.floor(round((high - low - 2 * ALONG_2) / VIA_PITCH, 6))) + 1)
@@ -204,8 +203,8 @@ def plan(words, bits, tile, strap, distance, ring):
     below = LEVEL + (p.levels - 1) * LEVEL_PITCH + ALONG_1 + CLEAR
     p.core_y = tech.snap(ring + below)
     core_top = p.core_y + bits * height
-    p.height = on_pitch(core_top + LEVEL + ALONG_1 + CLEAR + ring)
-    p.width = on_pitch(p.core_x + core_width + MARGIN + ring)
+    p.height = route.on_pitch(core_top + LEVEL + ALONG_1 + CLEAR + ring)
+    p.width = route.on_pitch(p.core_x + core_width + MARGIN + ring)
 
     # Bitlines, each to the nearest grid track on the left edge
     (wbl,), (rbl,) = tile.pins["WBL"], tile.pins["RBL"]
@@ -271,7 +270,7 @@ def bitline_pins(canvas, p):
     first = p.core_x + p.straps[0][0]
     for line in p.bitlines:
         half = line.half
-        canvas.box("met2", OFFSET - PIN, line.centre - half, first + 0.01, line.centre + half, line.net)
+        canvas.box("met2", OFFSET - PIN, line.centre - half, first + INTO, line.centre + half, line.net)
         canvas.pin("met2", line.net, OFFSET - PIN, line.pin - PIN, OFFSET + PIN, line.pin + PIN)
 
 
@@ -292,7 +291,7 @@ def supplies(canvas, p, tile, strap):
             y0, y1 = height - y1, height - y0
         y0, y1 = p.core_y + bit * height + y0, p.core_y + bit * height + y1
         lowest = y0 if lowest is None else min(lowest, y0)
-        canvas.box("met2", bus - ACROSS_2, y0, first + 0.01, y1, "VDD")
+        canvas.box("met2", bus - ACROSS_2, y0, first + INTO, y1, "VDD")
         for y in vias(y0, y1):
             canvas.via(bus, y)
     top = tech.snap(core_top + LEVEL)
