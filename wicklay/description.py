@@ -71,6 +71,13 @@ def device(entry, where, kind=None, extra=()):
     }
 
 
+def whole(value, where, least=1):
+    """A whole number of at least `least`; booleans are refused."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise DescriptionError(f"{where}: must be a whole number of at least {least}, found {value!r}")
+    return value
+
+
 def tap_distance(entry, where):
     """A block's set tap distance: more than 0, at most the kit's latch-up rule."""
     if "tap_distance" not in entry:

@@ -5,7 +5,7 @@
 from wicklay import description
 from wicklay.canvas import Canvas
 from wicklay.cells import bitcell, strap_tile
-from wicklay.description import DescriptionError, allow, require, tap_distance
+from wicklay.description import DescriptionError, allow, require, tap_distance, whole
 from wicklay.primitives import ring, tiler
 from wicklay.tech import sky130 as tech
 
@@ -13,15 +13,6 @@ KEYS = ["cell", "generator", "row", "tile", "strap", "tap_distance", "rows", "co
 RING_KEYS = ["type", "width", "contact_pitch"]
 # The tile's port order, as its xschem schematic numbers its pins
 TILE_PORTS = ("WBL", "RBL", "WWL", "RWL", "VDD", "VSS")
-
-
-def count(entry, key, where, least):
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise DescriptionError(f"{where}.{key}: {value!r} is not a whole number")
-    if value < least:
-        raise DescriptionError(f"{where}.{key}: {value} is below the least of {least}")
-    return value
 
 
 def read(entry, root):
@@ -32,7 +23,7 @@ def read(entry, root):
     where = entry.get("cell", "array")
     allow(entry, KEYS, where)
     require(entry, ["tile", "strap", "rows", "columns", "tap_distance", "ring"], where)
-    words, bits = tiler.axes(count(entry, "rows", where, 1), count(entry, "columns", where, 1))
+    words, bits = tiler.axes(whole(entry["rows"], f"{where}.rows"), whole(entry["columns"], f"{where}.columns"))
     distance = tap_distance(entry, where)
     for key in ("tile", "strap"):
         if not isinstance(entry[key], str):

@@ -39,10 +39,7 @@ def guarded_device(entry, where):
     device = entry.get("device")
     if not isinstance(device, dict):
         raise ValueError(f"{where}: 'device' must be the mapping of the guarded MOS")
-    fingers = device.get("fingers", 1)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"{where}.device.fingers: {fingers!r} is not a whole number of at least 1")
-    return ring, kind, fingers
+    return ring, kind, description.whole(device.get("fingers", 1), f"{where}.device.fingers")
 
 
 def named(root, name, entry, seen=()):
@@ -63,6 +60,7 @@ def named(root, name, entry, seen=()):
         raise ValueError(f"{name}: the samples loop back to {sample}")
     copied = description.load(root / "cells" / f"{sample}.yaml")
     return 2 * named(root, sample, copied, (*seen, name))
+
 
 def array_ring(root, name, entry):
     """The array's ring as drawn, around every device of the array."""

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from wicklay.canvas import Canvas
-from wicklay.description import DescriptionError, allow, device, require, tap_distance
+from wicklay.description import DescriptionError, allow, device, require, tap_distance, whole
 from wicklay.primitives import route
 from wicklay.tech import sky130 as tech
 
@@ -38,9 +38,7 @@ def read(entry, where="mos"):
         raise DescriptionError(f"{where}: a device is a mapping of keys")
     allow(entry, KEYS, where)
     size = device(entry, where, extra=KEYS[3:])
-    fingers = entry.get("fingers", 1)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise DescriptionError(f"{where}.fingers: {fingers!r} is not a whole number of at least 1")
+    fingers = whole(entry.get("fingers", 1), f"{where}.fingers")
     contact = entry.get("gate_contact", "top")
     if contact not in GATE_CONTACTS:
         raise DescriptionError(f"{where}.gate_contact: {contact!r} is not one of {', '.join(GATE_CONTACTS)}")

@@ -4,7 +4,7 @@
 
 import re
 
-from wicklay.description import DescriptionError
+from wicklay.description import DescriptionError, whole
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 
@@ -77,10 +77,7 @@ def count(entry, key, where):
     """A whole number of at least 1, booleans refused."""
     if key not in entry:
         raise DescriptionError(f"{where}: {key} is missing")
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise DescriptionError(f"{where}.{key}: must be a whole number of at least 1, found {value!r}")
-    return value
+    return whole(entry[key], f"{where}.{key}")
 
 
 def read(entry):
