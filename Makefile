@@ -20,7 +20,7 @@ SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice
 ARRAYS  := $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *array' cells/*.yaml))
 VERILOG := $(ARRAYS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all gds spice lef verilog test check check-rings signoff figures clean
+.PHONY: all gds spice lef verilog benches test check check-rings signoff figures clean
 
 all: gds lef spice verilog
 
@@ -60,6 +60,14 @@ $(BUILD)/verilog/%.v: cells/%.yaml $(SOURCES)
 	$(PYTHON) -m wicklay verilog $*
 
 # ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+# The pattern decks are committed; a test holds them to their generator.
+
+benches:
+	$(PYTHON) -m wicklay.measure.pattern benches
+
+# ---------------------------------------------------------------------------
 # Verification
 # ---------------------------------------------------------------------------
 
@@ -86,6 +94,8 @@ figures:
 	$(PYTHON) -m wicklay.views.plot --title "bitcell_asym6t, extracted, tt, 1.8 V, 27 C" \
 	  doc/figures/butterfly_tt.png \
 	  hold=$(RUNS)/hold/tt/butterfly.txt read=$(RUNS)/read/tt/butterfly.txt
+	$(PYTHON) -m wicklay.views.waves --title "array_8x8, extracted, tt, 1.8 V, 27 C, word 3, bit 5" \
+	  doc/figures/pattern_tt.png $(RUNS)/pattern/tt/pattern.txt --word 3 --bit 5
 
 clean:
 	rm -rf $(BUILD)

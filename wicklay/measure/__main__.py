@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from wicklay.measure import butterfly, ncurve, retention
+from wicklay.measure import butterfly, ncurve, pattern, retention
 from wicklay.measure.wrdata import MeasureError, column, only
 
 
@@ -34,6 +34,7 @@ FIGURES = {
     "butterfly": snm,
     "retention": retention.figures,
     "ncurve": trip,
+    "pattern": pattern.figures,
 }
 
 
