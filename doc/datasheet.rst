@@ -315,23 +315,128 @@ not from the tiler, so a test holds the pins of the GDS, the LEF and the
 typed netlist against it, by kind and by name.
 
 
-3.4 Planted faults
+3.4 Write-and-read pattern
+--------------------------
+
+The extracted ``array_8x8`` is run through 16 cycles of 6 ns: the eight
+words are written in turn, then read back in the same order. Word k holds
+the byte given in the table below, as QB, bit 0 first. Every word mixes both
+values and every bit takes both values over the words, so 32 writes take Q
+from 0 to 1 (the weak write of this cell) and 32 take it from 1 to 0. Before
+the first cycle every cell is set by ``.ic`` to the complement of its write.
+
+====  ====  ====  ====  ====  ====  ====  ====
+0     1     2     3     4     5     6     7
+====  ====  ====  ====  ====  ====  ====  ====
+0x55  0xAA  0x33  0xCC  0x0F  0xF0  0x69  0x96
+====  ====  ====  ====  ====  ====  ====  ====
+
+The lines are driven by transistor-level drivers of the testbench from pulse
+sources, and every driver and the precharge hang on the array's VDD. The
+drivers are given in the table below (L = 0.15 um).
+
+=============  ==========================================  ==================
+line           driver                                      W n / p (um)
+=============  ==========================================  ==================
+WWL            two inverters                               0.42 / 0.84, then
+                                                           2.0 / 4.0
+RWL            two inverters                               0.42 / 0.84, then
+                                                           1.0 / 2.0
+WBL            one inverter from DIN, so WBL is DIN's      2.0 / 4.0
+               complement
+RBL            pfet to VDD, gate from one inverter         1.0, inverter
+                                                           1.0 / 2.0
+=============  ==========================================  ==================
+
+The timing of a cycle, from its start, is given in the table below. Input
+edges take 50 ps. The write pulse is the 5 ns of the write assist's rows, so
+the same cycle serves the assisted array. The read pulse is 1 ns.
+
+=======================================  =============  =============
+event                                    write (ns)     read (ns)
+=======================================  =============  =============
+DIN to its next value                    0              held
+precharge off                            precharge on   0.45
+word line on (driver input)              0.5            0.5
+word line off (driver input)             5.5            1.5
+precharge on                             precharge on   1.75
+sample                                   5.9 (Q, QB)    1.5 (RBL)
+=======================================  =============  =============
+
+Each sample is judged by ``python -m wicklay.measure pattern`` against the
+written words. A cell whose QB is not on the written side of Q at the end of
+its write cycle is an unflipped write, and a read bit that differs from the
+written one, with RBL taken as 1 above VDD/2, is a wrong read. A cell that
+has left its preset before its own write is counted as disturbed. The
+figure ``errors`` is the sum of the three counts. The post script also
+prints the settled high level of WWL and of the highest WBL in every write
+(the median while the word line is fully on), and fails the run where
+either is more than 1 mV above VDD.
+
+The droop testbench lowers VDD by 150 mV with a square wave of the cycle's
+period. VDD starts to fall at 0.25 ns of every cycle and is back at
+5.75 ns, so it is low through every word-line pulse of the writes of both
+values and of the reads, and high while DIN changes and RBL is precharged.
+
+The errors at each corner are given in the table below, from one run of
+``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``7d9290b``, at
+1.8 V and 27 C on the extracted array.
+
+=================  ====  ====  ====  ====  ====  ======
+testbench          tt    ss    ff    sf    fs    limit
+=================  ====  ====  ====  ====  ====  ======
+pattern            0     0     0     0     0     0
+pattern_droop      0     0     0     0     64    0
+=================  ====  ====  ====  ====  ====  ======
+
+``pattern`` meets its binding row at every corner. ``pattern_droop``, a
+stretch row, fails at fs. There each of the 32 writes of a 1 leaves Q
+unflipped, and the same 32 cells read back wrong. This agrees with the
+crossing rows of the bitcell, by which the bare cell never writes a 1 at fs
+and 1.65 V (Section 1.3). The writes of a 0 and every read pass at fs under
+the droop. The write assist is not built yet, and the row is listed in
+``signoff/pending``. In the same run the settled WWL level under the droop
+was 1.650 V at every corner, and the highest WBL was 1.650 V at tt, ff and
+sf, 1.633 V at ss and 1.602 V at fs. At fs and ss the WBL driver's pfet
+carries the current that the failing or slow write draws through AW.
+
+The figure below shows the tt run for word 3 and bit 5, drawn by ``make
+figures`` from the tables of the same run. Word 3 holds 0xCC, so the cell
+shows the write of a 1 into Q and the read of a 0. The floating RBL of a
+read 1 is lifted above VDD by the rising RWL.
+
+.. image:: figures/pattern_tt.png
+   :width: 100%
+
+
+3.5 Planted faults
 ------------------
 
-The planted faults of the arrays are given in the table below. Both were
-caught in the sign-off run of Section 3.2.
+The planted faults of the arrays are given in the table below. The first two
+were caught in the sign-off run of Section 3.2, and the third in the run of
+Section 3.4.
 
-================  =============================================  ==============================
-fault             planted by                                     caught by
-================  =============================================  ==============================
-short_wbl_wwl     one met2 box joining WWL0 below the array to   lvs of ``array_8x8`` (the ports
-                  the track of WBL0, added to the built GDS      WBL0 and WWL0 are shorted)
-tiler_transposed  a patch that lays words along the tile rows,   ``tests/test_views.py`` (the
-                  so ``array_8x16`` is drawn as 16 words of 8    views of ``array_8x16``
-                  bits                                           disagree by kind)
-================  =============================================  ==============================
+==================  =============================================  ==============================
+fault               planted by                                     caught by
+==================  =============================================  ==============================
+short_wbl_wwl       one met2 box joining WWL0 below the array to   lvs of ``array_8x8`` (the ports
+                    the track of WBL0, added to the built GDS      WBL0 and WWL0 are shorted)
+tiler_transposed    a patch that lays words along the tile rows,   ``tests/test_views.py`` (the
+                    so ``array_8x16`` is drawn as 16 words of 8    views of ``array_8x16``
+                    bits                                           disagree by kind)
+word_line_held_low  a patch to the pattern testbench that holds    the row ``pattern`` (16 bits
+                    the input of the WWL3 driver at 0 V            at every corner)
+==================  =============================================  ==============================
 
 Under ``tiler_transposed`` the layout and the typed netlist agree, and in a
 copy of the project drc and lvs passed on both arrays, as did the own
 pin-grid, tap-distance and ring-closure checks. Only the Verilog, which
 follows the description, shows the fault.
+
+Under ``word_line_held_low`` the pattern counted, at each of the five
+corners, exactly the eight cells of word 3 as unflipped writes and the
+eight bits of word 3 as wrong reads. ``tests/test_pattern.py`` applies the
+same patch to a copy of the testbench, runs it at tt on the schematic array
+and requires exactly these 16 errors. The behavioural Verilog of
+``array_8x8`` under the same held word line misreads the same eight bits and
+has no other wrong read.

@@ -83,7 +83,10 @@ another supply or temperature is named.
      - Rows ``crossing_write_0`` (met) and ``crossing_write_1`` of
        ``signoff run signoff/sram.toml``, with the candidates' records in
        ``study/bitcell/records/`` and the bitcell layout study, Section 5.
-       Open item ``sram:spec:crossing_write_1``.
+       Open item ``sram:spec:crossing_write_1``. The stretch row
+       ``pattern_droop`` shows the same fault on the extracted 8x8 array:
+       at fs every write of a 1 is left unflipped (open item
+       ``unmet:stretch:pattern_droop``).
    * - 4
      - PD2 at 0.42 um, the narrowest modelled width, still gives 263 mV of
        read SNM at sf (limit 180 mV) and 263 mV as the least of 40 samples
@@ -147,24 +150,32 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``2e9ede4``, on 2 cores, with an empty HOME and the locked
+clone of commit ``7d9290b``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  14
-build    ``make all``                                            6
-test     ``make test`` (473 passed, 1 listed miss)               87
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  9
+build    ``make all``                                            7
+test     ``make test`` (518 passed, 1 listed miss)               117
 check    ``make check``                                          4
-signoff  ``signoff run signoff/sram.toml``                       170
-total    wall time                                               281
+signoff  ``signoff run signoff/sram.toml``                       429
+total    wall time                                               565
 =======  ======================================================  ========
 
-The run took 7.3 core-minutes of processor time (6.8 user and 0.5 system),
-of the 90 core-minutes. In the sign-off stage the bitcell testbenches took
-124 s and the seven planted faults 46 s, and drc, lvs and pex of the 18
-listed cells, the two arrays among them, took 10 to 12 s each.
+The run took 14.5 core-minutes of processor time (13.7 user and 0.7 system),
+of the 90 core-minutes. In the sign-off stage the testbenches took 260 s,
+the pattern testbenches at five corners each among them, and the eight
+planted faults 167 s, of which the held word line reruns the pattern at five
+corners. Drc, lvs and pex of the 18 listed cells took 10 to 11 s each.
+
+The pattern testbench caps the time step at 50 ps. On an earlier form of
+the deck (2 ns read pulse), ``signoff sim`` at tt took 80 s with a 10 ps cap,
+and ngspice alone on one thread took 17 s with 50 ps. Between the two, the
+write times of the 64 writes (WWL input edge to Q = QB) moved by at most
+18 ps and the sampled RBL levels by at most 2.1 mV, and no sampled state
+changed.
 
 
 3. Later review of the plan and the specification
@@ -206,9 +217,17 @@ in the table below.
      - Every cell is preset to the complement of its first write, and each
        row mixes both data values. Any write that does not flip Q counts as
        an error. The droop stays low during writes of both values.
-     - Pattern testbenches with and without droop (``sram:spec:pattern``,
-       ``unbuilt:bench:pattern_droop``).
-     - not built yet
+     - The testbenches ``pattern.sp`` and ``pattern_droop.sp`` on the
+       extracted ``array_8x8`` and the judge ``wicklay.measure.pattern``
+       with its tests. In the sign-off run on commit ``7d9290b`` the row
+       ``pattern`` counted 0 errors at every corner, and ``pattern_droop``
+       counted 64 at fs, each of the 32 writes of a 1 unflipped and read
+       back wrong. Under the fault ``word_line_held_low`` (WWL3 held low)
+       the same run counted exactly the 8 cells of word 3 as unflipped and
+       their 8 bits as wrong reads at every corner, and
+       ``tests/test_pattern.py`` requires these 16 errors on the schematic
+       array at tt. Open item ``unmet:stretch:pattern_droop``.
+     - built
    * - 3
      - Array rows mean words to the user but bitlines to the tiler. Bitlines
        run along x in a tile row, so the tiler's rows are bit positions and

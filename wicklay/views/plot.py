@@ -56,6 +56,13 @@ def draw(tables, out, title):
         axis.set_aspect("equal")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7, loc="upper right")
+    save(figure, out, title)
+
+
+def save(figure, out, title):
+    """Title, lay out and write a datasheet figure, then free it."""
+    import matplotlib.pyplot as plt
+
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)

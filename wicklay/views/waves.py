@@ -8,6 +8,7 @@ from pathlib import Path
 
 from wicklay.measure import pattern
 from wicklay.measure.wrdata import MeasureError, column, only
+from wicklay.views.plot import save
 
 SHADE = {"write": "tab:orange", "read": "tab:green"}
 
@@ -87,11 +88,7 @@ def draw(path, out, title, word, bit):
 
     axes[-1].set_xlabel("time (ns)")
     axes[-1].set_xlim(0, max(found["time"][-1], pattern.stop()))
-    figure.suptitle(title, fontsize=10)
-    figure.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save(figure, out, title)
 
 
 def main(argv=None):
