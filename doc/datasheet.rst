@@ -321,14 +321,18 @@ typed netlist against it, by kind and by name.
 The extracted ``array_8x8`` is run through 16 cycles of 6 ns: the eight
 words are written in turn, then read back in the same order. Word k holds
 the byte given in the table below, as QB, bit 0 first. Every word mixes both
-values and every bit takes both values over the words, so 32 writes take Q
-from 0 to 1 (the weak write of this cell) and 32 take it from 1 to 0. Before
-the first cycle every cell is set by ``.ic`` to the complement of its write.
+values, so 32 writes take Q from 0 to 1 (the weak write of this cell) and 32
+take it from 1 to 0. No two words are equal or complements, so a write that
+also lands in another word changes a bit that is judged: in a word written
+later it leaves the preset before that word's own write, and in a word
+written earlier it changes a bit that is read back. Every bit reads a 1 right
+after a 0 and a 0 right after a 1. Before the first cycle every cell is set
+by ``.ic`` to the complement of its write.
 
 ====  ====  ====  ====  ====  ====  ====  ====
 0     1     2     3     4     5     6     7
 ====  ====  ====  ====  ====  ====  ====  ====
-0x55  0xAA  0x33  0xCC  0x0F  0xF0  0x69  0x96
+0x55  0xA3  0x0F  0x96  0x3C  0xE1  0x5A  0xC6
 ====  ====  ====  ====  ====  ====  ====  ====
 
 The lines are driven by transistor-level drivers of the testbench from pulse
@@ -350,7 +354,10 @@ RBL            pfet to VDD, gate from one inverter         1.0, inverter
 
 The timing of a cycle, from its start, is given in the table below. Input
 edges take 50 ps. The write pulse is the 5 ns of the write assist's rows, so
-the same cycle serves the assisted array. The read pulse is 1 ns.
+the same cycle serves the assisted array. The read pulse is 1 ns. At the
+start of the first read DIN takes the complement of word 7 and holds it
+through the reads, so that a write word line that opens during a read
+changes its word.
 
 =======================================  =============  =============
 event                                    write (ns)     read (ns)
@@ -360,23 +367,44 @@ precharge off                            precharge on   0.45
 word line on (driver input)              0.5            0.5
 word line off (driver input)             5.5            1.5
 precharge on                             precharge on   1.75
-sample                                   5.9 (Q, QB)    1.5 (RBL)
+sample                                   5.85 (Q, QB)   1.5 (RBL)
 =======================================  =============  =============
 
 Each sample is judged by ``python -m wicklay.measure pattern`` against the
-written words. A cell whose QB is not on the written side of Q at the end of
-its write cycle is an unflipped write, and a read bit that differs from the
-written one, with RBL taken as 1 above VDD/2, is a wrong read. A cell that
-has left its preset before its own write is counted as disturbed. The
-figure ``errors`` is the sum of the three counts. The post script also
-prints the settled high level of WWL and of the highest WBL in every write
-(the median while the word line is fully on), and fails the run where
-either is more than 1 mV above VDD.
+written words. The kinds of error are given in the table below. The figure
+``errors`` is the sum of the four counts.
+
+============  ===============================================================
+kind          a cell or bit counts when
+============  ===============================================================
+unflipped     QB is not on the written side of Q as the write word line's
+              input falls (5.5 ns) or at the write's sample (5.85 ns)
+wrong_read    the read bit differs from the written one, RBL taken as 1
+              above VDD/2
+disturbed     the cell has left its preset before its own write starts
+lost          the cell flipped at its write and read back right, but no
+              longer holds its word at the end of the run (96.85 ns)
+============  ===============================================================
+
+The post script also prints the high level of WWL and of the highest WBL in
+every write, and of RWL in every read, and fails the run where one is more
+than 1 mV above VDD. A level is the value that the line stays at or under
+for 90 % of the tail of its pulse, resampled evenly in time: the last 1 ns
+of a write and the last 0.5 ns of a read. Earlier in the pulse the flip of
+the cells couples into WWL and lifts it above its supply for a while (15 mV
+for 1.5 ns at ss, and 11 mV at 3.3 ns into the pulse at ss under the droop),
+which is not the level of the driver. A line above its supply only before
+that tail is not seen; this is a listed miss of the tests. The post script
+fails the run, and counts nothing, where a write's word line is above 10 %
+of VDD at its sample, where VDD at the sample differs from its level in the
+write by more than 5 mV, or where the table's time does not rise in steps
+of at most 0.1 ns.
 
 The droop testbench lowers VDD by 150 mV with a square wave of the cycle's
 period. VDD starts to fall at 0.25 ns of every cycle and is back at
-5.75 ns, so it is low through every word-line pulse of the writes of both
-values and of the reads, and high while DIN changes and RBL is precharged.
+5.95 ns, so it is low through every word-line pulse of the writes of both
+values and of the reads, and at each write's sample, and high while DIN
+changes and RBL is precharged.
 
 The errors at each corner are given in the table below, from one run of
 ``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``7d9290b``, at

@@ -15,7 +15,7 @@ from wicklay.measure.__main__ import main as post_main
 from wicklay.measure.wrdata import MeasureError, only
 
 VDD  = 1.8
-STEP = 0.25
+STEP = pattern.GAP
 HELD = 3
 
 # ---------------------------------------------------------------------------
@@ -23,13 +23,16 @@ HELD = 3
 # ---------------------------------------------------------------------------
 
 
-def ideal(data=pattern.DATA, held=None):
+def ideal(data=pattern.DATA, held=None, also=None, reopened=(), step=STEP):
     """Columns of a run in which every write and read does what it should.
 
-    Lines switch a quarter of a nanosecond after their edges, cells a quarter
-    after their word line opens, and RBL falls for a stored 0.
+    Lines switch a step after their edges, cells a step after their word
+    line opens, and RBL falls for a stored 0. The faults of a decoder are
+    drawn on request: the write word line of `held` stays low, the write of
+    word a also writes word also[a], and the words in `reopened` open their
+    write word line while they are read.
     """
-    time = np.arange(0.0, pattern.stop(data) + STEP / 2, STEP)
+    time = np.arange(0.0, pattern.stop(data) + step / 2, step)
     columns = {"time": time * pattern.NS, "vdd": np.full_like(time, VDD)}
     for name in ("wwl", "rwl"):
         for word in range(pattern.WORDS):
@@ -38,24 +41,35 @@ def ideal(data=pattern.DATA, held=None):
         columns[f"wbl{index}"] = np.zeros_like(time)
         columns[f"rbl{index}"] = np.full_like(time, VDD)
 
-    stored = pattern.preset(data)
-    states = {key: np.full_like(time, value) for key, value in stored.items()}
-    for cycle in pattern.schedule(data):
+    also = also or {}
+    states = {key: np.full_like(time, value) for key, value in pattern.preset(data).items()}
+
+    def write(word, din, start):
+        for index in range(pattern.BITS):
+            states[(word, index)][time >= start] = pattern.bit(din, index)
+
+    cycles = pattern.schedule(data)
+    last = [cycle for cycle in cycles if cycle.kind == "write"][-1].word
+    for cycle in cycles:
         word = cycle.word
         on = (time >= cycle.on + STEP) & (time <= cycle.off)
+        din = data[word] if cycle.kind == "write" else 0xFF ^ data[last]
+        for index in range(pattern.BITS):
+            columns[f"wbl{index}"][time >= cycle.start + STEP] = (1 - pattern.bit(din, index)) * VDD
         if cycle.kind == "write":
-            for index in range(pattern.BITS):
-                wbl = 1 - pattern.bit(data[word], index)
-                columns[f"wbl{index}"][time >= cycle.start + STEP] = wbl * VDD
             if word != held:
                 columns[f"wwl{word}"][on] = VDD
-                for index in range(pattern.BITS):
-                    states[(word, index)][time >= cycle.on + STEP] = pattern.bit(data[word], index)
+                write(word, din, cycle.on + STEP)
+            if word in also:
+                write(also[word], din, cycle.on + STEP)
         else:
             columns[f"rwl{word}"][on] = VDD
             for index in range(pattern.BITS):
-                if not states[(word, index)][-1]:
+                if not states[(word, index)][np.argmax(on)]:
                     columns[f"rbl{index}"][on] = 0.0
+            if word in reopened:
+                columns[f"wwl{word}"][on] = VDD
+                write(word, din, cycle.on + 2 * STEP)
 
     for (word, index), state in states.items():
         columns[f"qb_{word}_{index}"] = state * VDD
@@ -105,6 +119,19 @@ def test_each_bit_takes_both_values():
         assert {pattern.bit(value, index) for value in pattern.DATA} == {0, 1}
 
 
+def test_no_two_words_equal_or_complements():
+    for first, value in enumerate(pattern.DATA):
+        for other in pattern.DATA[first + 1:]:
+            assert value != other and value ^ other != 0xFF, (hex(value), hex(other))
+
+
+@pytest.mark.parametrize("after", [(0, 1), (1, 0)])
+def test_each_bit_reads_each_value_right_after_the_other(after):
+    for index in range(pattern.BITS):
+        reads = [pattern.bit(value, index) for value in pattern.DATA]
+        assert after in set(zip(reads, reads[1:])), index
+
+
 def test_sixteen_cycles_write_then_read_every_word():
     cycles = pattern.schedule()
     assert len(cycles) == 16
@@ -152,6 +179,9 @@ def test_droop_is_low_through_every_word_line():
         low_from = delay + offset + rise
         low_to = delay + offset + rise + width
         assert low_from <= cycle.on and cycle.off + pattern.EDGE <= low_to
+        # the cells are sampled on the low level, and VDD is high as the next cycle starts
+        assert cycle.sample <= low_to
+        assert low_to + fall <= cycle.start + pattern.CYCLE
     assert period == pattern.CYCLE
 
 
@@ -176,7 +206,7 @@ def test_deck_names_no_listed_cell_but_the_array():
 def test_ideal_run_has_no_error(tmp_path):
     errors, levels = judged(ideal(), tmp_path)
     assert errors == []
-    assert sorted(levels) == list(range(8))
+    assert sorted(levels) == [(kind, word) for kind in ("read", "write") for word in range(8)]
 
 
 def test_one_wrong_read_bit_of_a_one(tmp_path):
@@ -205,7 +235,7 @@ def test_read_threshold_is_half_the_supply(tmp_path):
 
 def test_one_unflipped_write(tmp_path):
     columns = ideal()
-    # cell 4, 6 keeps its preset: 0x0f has bit 6 at 0, so QB stays 1
+    # cell 4, 6 keeps its preset: 0x3c has bit 6 at 0, so QB stays 1
     columns["qb_4_6"][:] = VDD
     columns["q_4_6"][:] = 0.0
     read = cycle_of("read", 4)
@@ -238,6 +268,130 @@ def test_word_line_held_low_counts_that_word(tmp_path):
     found = errors_of(ideal(held=HELD), tmp_path)
     assert found == ({("unflipped", HELD, index) for index in range(8)}
                      | {("wrong_read", HELD, index) for index in range(8)})
+
+
+@pytest.mark.parametrize("first", range(pattern.WORDS))
+def test_write_landing_in_another_word_is_seen(first):
+    for other in range(pattern.WORDS):
+        if other != first:
+            errors, _ = pattern.judge(ideal(also={first: other}))
+            assert errors, (first, other)
+
+
+def test_write_landing_in_the_next_word_is_disturbed():
+    # word 2 (0x0f) also writes word 3 (0x96): the bits where the two agree
+    # leave their preset before word 3's own write
+    errors, _ = pattern.judge(ideal(also={2: 3}))
+    agree = {index for index in range(8) if pattern.bit(0x0F, index) == pattern.bit(0x96, index)}
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("disturbed", 3, index) for index in agree}
+
+
+def test_write_landing_in_an_earlier_word_is_a_wrong_read():
+    errors, _ = pattern.judge(ideal(also={5: 1}))
+    differ = {index for index in range(8) if pattern.bit(0xE1, index) != pattern.bit(0xA3, index)}
+    found = {(error.kind, error.word, error.bit) for error in errors}
+    assert found == {("wrong_read", 1, index) for index in differ}
+
+
+def test_last_word_written_again_on_its_read_is_lost():
+    # through the reads DIN holds the complement of the last word
+    errors, _ = pattern.judge(ideal(reopened=(7,)))
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 7, index) for index in range(8)}
+
+
+def test_cell_flipped_after_its_read_is_lost():
+    columns = ideal()
+    read = cycle_of("read", 2)
+    later = span(columns, read.off + 1, pattern.stop())
+    columns["qb_2_0"][later] = 0.0
+    columns["q_2_0"][later] = VDD
+    errors, _ = pattern.judge(columns)
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 2, 0)}
+
+
+def test_neighbour_flipped_by_a_later_read_is_lost():
+    # the read of word 2 disturbs word 1, which was read before it
+    columns = ideal()
+    read = cycle_of("read", 2)
+    value = pattern.bit(pattern.DATA[1], 4)
+    later = span(columns, read.on + STEP, pattern.stop())
+    columns["qb_1_4"][later] = (1 - value) * VDD
+    columns["q_1_4"][later] = value * VDD
+    errors, _ = pattern.judge(columns)
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 1, 4)}
+
+
+def test_unflipped_cell_is_not_also_lost():
+    errors, _ = pattern.judge(ideal(held=HELD))
+    assert not [error for error in errors if error.kind == "lost"]
+
+
+def test_write_resolving_after_its_word_line_closes_is_unflipped():
+    columns = ideal()
+    write = cycle_of("write", 4)
+    value = pattern.bit(pattern.DATA[4], 2)
+    late = span(columns, write.on, write.off + STEP)
+    columns["qb_4_2"][late] = (1 - value) * VDD
+    columns["q_4_2"][late] = value * VDD
+    errors, _ = pattern.judge(columns)
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("unflipped", 4, 2)}
+
+
+def test_word_line_open_at_the_sample_fails():
+    columns = ideal()
+    write = cycle_of("write", 6)
+    columns["wwl6"][span(columns, write.off, write.sample + STEP)] = VDD * pattern.CLOSED + 0.01
+    with pytest.raises(MeasureError, match="WWL6 is still at"):
+        pattern.judge(columns)
+
+
+def test_word_line_just_closed_at_the_sample_passes():
+    columns = ideal()
+    write = cycle_of("write", 6)
+    columns["wwl6"][span(columns, write.off, write.sample + STEP)] = VDD * pattern.CLOSED - 0.01
+    errors, _ = pattern.judge(columns)
+    assert errors == []
+
+
+@pytest.mark.parametrize("by", [pattern.STEADY + 0.002, -pattern.STEADY - 0.002])
+def test_supply_moved_at_the_sample_fails(by):
+    columns = drooped(ideal(), 0.15)
+    write = cycle_of("write", 1)
+    columns["vdd"][span(columns, write.sample - STEP, write.sample + STEP)] += by
+    with pytest.raises(MeasureError, match="VDD is"):
+        pattern.judge(columns)
+
+
+def test_supply_within_steady_at_the_sample_passes():
+    columns = drooped(ideal(), 0.15)
+    write = cycle_of("write", 1)
+    columns["vdd"][span(columns, write.sample - STEP, write.sample + STEP)] += pattern.STEADY - 0.002
+    errors, _ = pattern.judge(columns)
+    assert errors == []
+
+
+def test_time_running_back_fails():
+    columns = ideal()
+    columns["time"][100] = columns["time"][98]
+    with pytest.raises(MeasureError, match="time does not rise"):
+        pattern.judge(columns)
+
+
+def test_step_wider_than_the_gap_fails():
+    columns = ideal()
+    keep = np.ones_like(columns["time"], dtype=bool)
+    keep[200] = False
+    with pytest.raises(MeasureError, match="wider than"):
+        pattern.judge({name: values[keep] for name, values in columns.items()})
+
+
+def test_non_text_byte_fails(tmp_path):
+    path = write_table(ideal(), tmp_path / "pattern.txt")
+    raw = bytearray(path.read_bytes())
+    raw[5000] = 0xE9
+    path.write_bytes(bytes(raw))
+    with pytest.raises(MeasureError, match="not text"):
+        pattern.figures(path)
 
 
 def test_run_cut_short_fails(tmp_path):
@@ -276,20 +430,22 @@ def drooped(columns, by):
     """The supply lowered through every word line, and the drivers with it."""
     columns["vdd"] = columns["vdd"] - by
     for name in columns:
-        if name.startswith(("wwl", "wbl")):
+        if name.startswith(("wwl", "wbl", "rwl")):
             columns[name] = np.minimum(columns[name], columns["vdd"])
     return columns
 
 
 def test_levels_follow_drooped_supply(tmp_path):
     _, levels = judged(drooped(ideal(), 0.15), tmp_path)
-    assert levels[0]["wwl"] == pytest.approx(1.65)
-    assert levels[0]["wbl"] == pytest.approx(1.65)
-    assert levels[0]["vdd"] == pytest.approx(1.65)
+    assert levels[("write", 0)]["wwl"] == pytest.approx(1.65)
+    assert levels[("write", 0)]["wbl"] == pytest.approx(1.65)
+    assert levels[("write", 0)]["vdd"] == pytest.approx(1.65)
+    assert levels[("read", 0)]["rwl"] == pytest.approx(1.65)
 
 
-@pytest.mark.parametrize("line", ["wwl3", "wbl1"])
+@pytest.mark.parametrize("line", ["wwl3", "wbl0"])
 def test_line_above_drooped_supply_fails(line, tmp_path):
+    # word 3 holds 0x96: WBL is high on bit 0
     columns = drooped(ideal(), 0.15)
     write = cycle_of("write", 3)
     columns[line][span(columns, write.on, write.off)] = 1.65 + pattern.SLACK + 0.001
@@ -313,7 +469,43 @@ def test_highest_wbl_is_reported(first, tmp_path):
     inside = span(columns, write.on, write.off)
     columns["wbl1" if first else "wbl7"][inside] = VDD - 0.1
     _, levels = judged(columns, tmp_path)
-    assert levels[0]["wbl"] == pytest.approx(VDD)
+    assert levels[("write", 0)]["wbl"] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("share, fails", [(0.12, True), (0.08, False)])
+def test_line_above_supply_for_a_share_of_the_tail(share, fails):
+    # the level is what the line stays at or under for 90 % of the pulse's tail
+    columns = ideal(step=0.01)
+    write = cycle_of("write", 2)
+    columns["wwl2"][span(columns, write.off - (write.off - write.settled) * share, write.off)] = VDD + 0.05
+    _, levels = pattern.judge(columns)
+    assert (levels[("write", 2)]["wwl"] > VDD + pattern.SLACK) == fails
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the level is judged on the pulse's last 1 ns, because the "
+                   "cells' flip lifts WWL above its supply earlier in the pulse at ss; a line above its supply "
+                   "for 39 % of the pulse before that tail is not seen")
+def test_line_above_supply_before_the_tail_fails(tmp_path):
+    columns = ideal()
+    write = cycle_of("write", 2)
+    columns["wwl2"][span(columns, write.on + 0.5, write.on + 0.5 + 0.39 * pattern.WRITE)] = VDD + 0.05
+    with pytest.raises(MeasureError, match="WWL reaches"):
+        pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+
+
+def test_read_word_line_above_supply_fails(tmp_path):
+    columns = drooped(ideal(), 0.15)
+    read = cycle_of("read", 5)
+    columns["rwl5"][span(columns, read.on, read.off)] = 1.65 + pattern.SLACK + 0.001
+    path = write_table(columns, tmp_path / "pattern.txt")
+    with pytest.raises(MeasureError, match="RWL reaches 1.652 V in the read of word 5"):
+        pattern.figures(path)
+
+
+def test_read_word_line_level_is_printed(tmp_path):
+    found = pattern.figures(write_table(ideal(), tmp_path / "pattern.txt"))
+    assert sorted(name for name in found if name.startswith("rwl")) == [f"rwl{word}_high_v" for word in range(8)]
+    assert found["rwl7_high_v"] == pytest.approx(VDD)
 
 
 def test_edge_overshoot_is_not_the_level(tmp_path):
@@ -322,7 +514,7 @@ def test_edge_overshoot_is_not_the_level(tmp_path):
     first = np.argmax(columns["time"] >= (write.on + pattern.SETUP) * pattern.NS)
     columns["wwl0"][first] = VDD + 0.02
     _, levels = judged(columns, tmp_path)
-    assert levels[0]["wwl"] == pytest.approx(VDD)
+    assert levels[("write", 0)]["wwl"] == pytest.approx(VDD)
 
 # ---------------------------------------------------------------------------
 # Post script
@@ -338,6 +530,7 @@ def test_post_prints_counts_and_lists_errors(tmp_path, monkeypatch, capsys):
     assert printed["unflipped"] == "8"
     assert printed["wrong_read"] == "8"
     assert printed["disturbed"] == "0"
+    assert printed["lost"] == "0"
     assert float(printed["wwl0_high_v"]) == pytest.approx(VDD)
     listed = (tmp_path / pattern.ERRORS).read_text().splitlines()
     assert f"unflipped word {HELD} bit 0" in listed
@@ -360,11 +553,13 @@ def tool(name):
     return program
 
 
-def verilog_reads(folder, cases, held=None):
-    """(word, bit, value) of every read of the Verilog bench."""
+def verilog_reads(folder, cases, held=None, reopened=None, during=None, kind="read"):
+    """(word, bit, value) of every read of the Verilog bench, or of every cell at its end."""
     assert wicklay_main(["--root", str(REPO), "--out", str(folder), "verilog", "array_8x8"]) == 0
     simulation = folder / "pattern.vvp"
     defines = [f"-DHELD_WORD={held}"] if held is not None else []
+    defines += [f"-DREOPENED_WORD={reopened}"] if reopened is not None else []
+    defines += [f"-DREOPENED_AT={during}"] if during is not None else []
     done = subprocess.run([tool("iverilog"), "-g2005", *defines, "-o", str(simulation),
                            str(folder / "verilog" / "array_8x8.v"), str(cases / "array_8x8_pattern.v")],
                           capture_output=True, text=True, timeout=60)
@@ -373,11 +568,15 @@ def verilog_reads(folder, cases, held=None):
     assert done.returncode == 0, done.stderr
     reads = []
     for line in done.stdout.splitlines():
-        if line.startswith("read "):
+        if line.startswith(kind + " "):
             _, word, index, value = line.split()
             reads.append((int(word), int(index), value))
     assert len(reads) == 64, done.stdout
     return reads
+
+
+def wrong(lines):
+    return {(word, index) for word, index, value in lines if value != str(pattern.bit(pattern.DATA[word], index))}
 
 
 def test_verilog_reads_the_written_words(tmp_path, cases):
@@ -436,11 +635,14 @@ def test_held_word_line_counts_exactly_that_word(held_run):
 def test_held_word_line_levels_at_supply(held_run):
     # a driver hanging on the 1.8 V rail settles at it, by hand
     _, levels = pattern.judge(only(held_run), path=held_run)
-    for word, level in levels.items():
+    for (kind, word), level in levels.items():
+        if kind == "read":
+            assert level["rwl"] == pytest.approx(VDD, abs=0.002)
+            continue
         if word != HELD:
             assert level["wwl"] == pytest.approx(VDD, abs=0.002)
         assert level["wbl"] == pytest.approx(VDD, abs=0.002)
-    assert levels[HELD]["wwl"] < 0.01
+    assert levels[("write", HELD)]["wwl"] < 0.01
 
 
 def test_held_word_line_wrong_reads_match_verilog(held_run, tmp_path, cases):
@@ -449,3 +651,41 @@ def test_held_word_line_wrong_reads_match_verilog(held_run, tmp_path, cases):
     verilog = {(word, index) for word, index, value in verilog_reads(tmp_path, cases, HELD)
                if value != str(pattern.bit(pattern.DATA[word], index))}
     assert spice == verilog
+
+
+# The write word line of word 0 opens again during the read of word 7
+REOPENED, DURING = 0, 7
+
+
+def reopened_deck(folder):
+    """benches/pattern.sp on a copy in which WWL0 opens again during the read of word 7."""
+    text = (REPO / "benches" / "pattern.sp").read_text()
+    edges = []
+    for cycle in (cycle_of("write", REOPENED), cycle_of("read", DURING)):
+        edges += [(cycle.on, 0), (cycle.on + pattern.EDGE, 1), (cycle.off, 1), (cycle.off + pattern.EDGE, 0)]
+    source = "pwl(0 0 " + " ".join(f"{time:.4g}n {'{vdd}' if high else 0}" for time, high in edges) + ")"
+    line = next(line for line in text.splitlines() if line.startswith(f"vwwl{REOPENED} "))
+    return text.replace(line, f"vwwl{REOPENED} wwl{REOPENED}_in 0 {source}")
+
+
+@pytest.fixture(scope="module")
+def reopened_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reopened")
+    ngspice(schematic_deck(reopened_deck(folder)), folder, "pattern.sp")
+    return folder / "pattern.txt"
+
+
+def test_reopened_word_line_loses_the_bits_of_din(reopened_run):
+    # word 0 (0x55), read right before, takes DIN = ~0xc6 = 0x39: bits 2, 3, 5 and 6 change
+    errors, _ = pattern.judge(only(reopened_run), path=reopened_run)
+    assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 0, index) for index in (2, 3, 5, 6)}
+
+
+def test_reopened_word_line_matches_verilog(reopened_run, tmp_path, cases):
+    # second method: the model's cells at the end against the judge's lost bits
+    errors, _ = pattern.judge(only(reopened_run), path=reopened_run)
+    defines = {"reopened": REOPENED, "during": DURING}
+    reads = wrong(verilog_reads(tmp_path / "reads", cases, **defines))
+    ends = wrong(verilog_reads(tmp_path / "ends", cases, kind="end", **defines))
+    assert reads == set()
+    assert {(error.word, error.bit) for error in errors if error.kind == "lost"} == ends

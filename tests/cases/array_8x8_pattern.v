@@ -9,6 +9,15 @@
 `define HELD_WORD -1
 `endif
 
+// Word whose write word line opens again during the read of REOPENED_AT;
+// none by default
+`ifndef REOPENED_WORD
+`define REOPENED_WORD -1
+`endif
+`ifndef REOPENED_AT
+`define REOPENED_AT `REOPENED_WORD
+`endif
+
 module array_8x8_pattern;
 
     reg  [7:0] wbl;
@@ -48,13 +57,13 @@ module array_8x8_pattern;
 
     initial begin
         data[0] = 8'h55;
-        data[1] = 8'haa;
-        data[2] = 8'h33;
-        data[3] = 8'hcc;
-        data[4] = 8'h0f;
-        data[5] = 8'hf0;
-        data[6] = 8'h69;
-        data[7] = 8'h96;
+        data[1] = 8'ha3;
+        data[2] = 8'h0f;
+        data[3] = 8'h96;
+        data[4] = 8'h3c;
+        data[5] = 8'he1;
+        data[6] = 8'h5a;
+        data[7] = 8'hc6;
 
         vdd = 1'b1;
         vss = 1'b0;
@@ -78,15 +87,26 @@ module array_8x8_pattern;
             #0.5;
         end
 
+        // Through the reads DIN holds the complement of the last word
+        wbl = data[7];
+
         // Reads, one line a bit: "read WORD BIT VALUE"
         for (word = 0; word < 8; word = word + 1) begin
             rwl[word] = 1'b1;
+            if (word == `REOPENED_AT)
+                wwl[`REOPENED_WORD] = 1'b1;
             #1;
             for (index = 0; index < 8; index = index + 1)
                 $display("read %0d %0d %b", word, index, rbl[index]);
             rwl[word] = 1'b0;
+            wwl = 8'h00;
             #5;
         end
+
+        // What every cell holds at the end: "end WORD BIT VALUE"
+        for (word = 0; word < 8; word = word + 1)
+            for (index = 0; index < 8; index = index + 1)
+                $display("end %0d %0d %b", word, index, dut.stored[word*8 + index]);
         $finish;
     end
 

@@ -17,8 +17,10 @@ WORDS = 8
 BITS  = 8
 
 # Word k holds DATA[k] as its cells' QB, bit 0 first. Each word mixes both
-# values, and each bit takes both values over the words.
-DATA = (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0, 0x69, 0x96)
+# values, no two words are equal or complements, and every bit reads a 1
+# right after a 0 and a 0 right after a 1. A write that also lands in
+# another word therefore changes a bit that its own write or read shows.
+DATA = (0x55, 0xA3, 0x0F, 0x96, 0x3C, 0xE1, 0x5A, 0xC6)
 
 # Errors of a run, one a line, beside its table
 ERRORS = "pattern_errors.txt"
@@ -31,13 +33,28 @@ SETUP   = 0.5
 WRITE   = 5.0
 READ    = 1.0
 RESTORE = 0.25
-SAMPLE  = 0.1
+SAMPLE  = 0.15
+RECOVER = 0.1
+TAIL    = 1.0
 
-# Droop of the supply, V, low from SETUP/2 into each cycle to SETUP/2 before its end
+# Droop of the supply, V, falling from SETUP/2 into each cycle and rising
+# RECOVER before its end, so that the cells are sampled on the low level
 DROOP = 0.15
 
 # A driven line may sit this far above its driver's supply, V
 SLACK = 0.001
+
+# Share of a line's window that its level stays at or under
+SHARE = 90
+
+# Widest step of a run's table, ns; the deck's step is half of it
+GAP = 0.1
+
+# A word line below this share of VDD at a write's sample is closed
+CLOSED = 0.1
+
+# The supply at a write's sample lies this close to its level in the write, V
+STEADY = 0.005
 
 # Drivers of the bench, (nfet, pfet) widths in um
 WORD_DRIVER   = ((0.42, 0.84), (2.0, 4.0))
@@ -69,6 +86,16 @@ class Cycle:
             return self.start + CYCLE - SAMPLE
         return self.off
 
+    @property
+    def settled(self):
+        """Start of the tail of the pulse in which a line's level is judged.
+
+        Before it lie the word line's edge and the flip of the cells, whose
+        coupling lifts WWL up to 15 mV above its supply for 1.5 ns at ss, and
+        by 11 mV 3.3 ns into the pulse at ss under the droop.
+        """
+        return self.off - (TAIL if self.kind == "write" else READ / 2)
+
 
 def bit(value, index):
     return (value >> index) & 1
@@ -89,6 +116,11 @@ def stop(data=DATA):
 def preset(data=DATA):
     """QB of every cell before the first cycle: the complement of its write."""
     return {(word, index): 1 - bit(value, index) for word, value in enumerate(data) for index in range(BITS)}
+
+
+def end(data=DATA):
+    """Time of the last look at every cell, after the last read."""
+    return stop(data) - SAMPLE
 
 
 # ---------------------------------------------------------------------------
@@ -132,7 +164,7 @@ def pulse(on, off):
 
 
 def droop_source(data=DATA):
-    low = CYCLE - SETUP - 2 * EDGE
+    low = CYCLE - RECOVER - SETUP / 2 - EDGE
     return (f"vdd    vdd   0  pulse({{vdd}} {{vdd-{DROOP}}} {ns(LEAD + SETUP / 2)} {ns(EDGE)} {ns(EDGE)} "
             f"{ns(low)} {ns(CYCLE)})")
 
@@ -200,11 +232,12 @@ def deck(droop=False, data=DATA):
         lines += buffer(f"rwl{cycle.word}", f"rwl{cycle.word}_in", f"rwl{cycle.word}", READ_DRIVER)
     lines.append("")
 
-    # DIN of each bit, held through the reads; WBL is its complement
+    # DIN of each bit; through the reads it holds the complement of the last
+    # word, so that a write word line left open changes its word
     lines += ["* write bitlines, each driven to the complement of DIN"]
-    times = [cycle.start for cycle in writes]
+    times = [cycle.start for cycle in writes] + [reads[0].start]
     for index in range(BITS):
-        levels = [bit(data[cycle.word], index) for cycle in writes]
+        levels = [bit(data[cycle.word], index) for cycle in writes] + [1 - bit(data[writes[-1].word], index)]
         lines.append(f"vdin{index} din{index} 0 {steps(levels, times)}")
         lines.append(f"xwbl{index} din{index} wbl{index} vdd vss pattern_inverter "
                      f"wn={BIT_DRIVER[0]} wp={BIT_DRIVER[1]}")
@@ -229,7 +262,7 @@ def deck(droop=False, data=DATA):
 
     names = probes()
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 50p {ns(stop(data))}"]
+              f"tran {ns(GAP / 2)} {ns(stop(data))}"]
     lines += [f"let {name} = {vector}" for name, vector in names]
     lines.append("wrdata pattern.txt " + " ".join(name for name, _ in names))
     lines += [".endc", "", ".end", ""]
@@ -240,7 +273,7 @@ def deck(droop=False, data=DATA):
 # Judge
 # ---------------------------------------------------------------------------
 
-KINDS = ("unflipped", "wrong_read", "disturbed")
+KINDS = ("unflipped", "wrong_read", "disturbed", "lost")
 
 
 @dataclass(frozen=True)
@@ -262,56 +295,93 @@ def stored(block, word, index, time, path):
     return int(at(block, f"qb_{word}_{index}", time, path) > at(block, f"q_{word}_{index}", time, path))
 
 
-def window(block, name, cycle, path):
-    """Values of a column while a write's word line is fully on."""
+def steps_of(block, data, path):
+    """The time column, refused unless it rises in steps of at most GAP from 0 past the end."""
     time = column(block, "time", path)
-    inside = (time >= (cycle.on + SETUP) * NS) & (time <= cycle.off * NS)
-    if not inside.any():
-        raise MeasureError(f"{path}: no point while word {cycle.word} is written")
-    return column(block, name, path)[inside]
-
-
-def judge(block, data=DATA, path="table"):
-    """Every error of the run, with the high levels of WWL and WBL in each write."""
-    time = column(block, "time", path)
-    cycles = schedule(data)
-    last = max(cycle.sample for cycle in cycles)
+    last = end(data)
     if time[0] > 0 or time[-1] < last * NS:
         raise MeasureError(f"{path}: the run covers {time[0] / NS:.4g} to {time[-1] / NS:.4g} ns, "
                            f"not 0 to the last sample at {last:.4g} ns")
+    step = np.diff(time)
+    if len(step) and step.min() <= 0:
+        where = int(np.argmin(step))
+        raise MeasureError(f"{path}: time does not rise after {time[where] / NS:.6g} ns")
+    if len(step) and step.max() > GAP * NS * (1 + 1e-6):
+        where = int(np.argmax(step))
+        raise MeasureError(f"{path}: a step of {step[where] / NS:.4g} ns after {time[where] / NS:.6g} ns, "
+                           f"wider than {GAP:.4g} ns")
+    return time
 
+
+def judge(block, data=DATA, path="table"):
+    """Every error of the run, with the high levels of the lines in each cycle."""
+    steps_of(block, data, path)
     errors = []
     levels = {}
-    for cycle in cycles:
+    held = set()
+    for cycle in schedule(data):
         word = cycle.word
         if cycle.kind == "write":
+            closed(block, cycle, path)
             for index in range(BITS):
                 wanted = bit(data[word], index)
                 if stored(block, word, index, cycle.start, path) == wanted:
                     errors.append(Error("disturbed", word, index))
-                if stored(block, word, index, cycle.sample, path) != wanted:
+                if (stored(block, word, index, cycle.off, path) != wanted
+                        or stored(block, word, index, cycle.sample, path) != wanted):
                     errors.append(Error("unflipped", word, index))
-            levels[word] = write_levels(block, data, cycle, path)
+                else:
+                    held.add((word, index))
+            levels[("write", word)] = write_levels(block, data, cycle, path)
         else:
             half = at(block, "vdd", cycle.sample, path) / 2
             for index in range(BITS):
                 read = int(at(block, f"rbl{index}", cycle.sample, path) > half)
                 if read != bit(data[word], index):
                     errors.append(Error("wrong_read", word, index))
+                    held.discard((word, index))
+            levels[("read", word)] = {"rwl": held_level(block, f"rwl{word}", cycle, path),
+                                      "vdd": held_level(block, "vdd", cycle, path)}
+    for word, index in sorted(held):
+        if stored(block, word, index, end(data), path) != bit(data[word], index):
+            errors.append(Error("lost", word, index))
     return errors, levels
 
 
-def settled(block, name, cycle, path):
-    """Median over the write: the level once the edge and the cells' coupling have died out."""
-    return float(np.median(window(block, name, cycle, path)))
+def closed(block, cycle, path):
+    """A write's sample must fall after its word line closes, on the supply of the write."""
+    vdd = held_level(block, "vdd", cycle, path)
+    wwl = at(block, f"wwl{cycle.word}", cycle.sample, path)
+    if wwl > CLOSED * vdd:
+        raise MeasureError(f"{path}: WWL{cycle.word} is still at {wwl:.4g} V when its write is sampled "
+                           f"at {cycle.sample:.4g} ns")
+    supply = at(block, "vdd", cycle.sample, path)
+    if abs(supply - vdd) > STEADY:
+        raise MeasureError(f"{path}: VDD is {supply:.4g} V when the write of word {cycle.word} is sampled "
+                           f"at {cycle.sample:.4g} ns, not the {vdd:.4g} V of the write")
+
+
+def held_level(block, name, cycle, path):
+    """The level that a line stays at or under for SHARE % of the tail of its pulse.
+
+    The window is resampled evenly in time, so that the table's uneven steps
+    weigh by their length; an edge's overshoot is a short share of it.
+    """
+    time = column(block, "time", path)
+    first, last = cycle.settled * NS, cycle.off * NS
+    inside = (time >= first) & (time <= last)
+    if not inside.any():
+        raise MeasureError(f"{path}: no point while word {cycle.word} is {cycle.kind}ing")
+    even = np.linspace(first, last, 1001)
+    return float(np.percentile(np.interp(even, time, column(block, name, path)), SHARE))
 
 
 def write_levels(block, data, cycle, path):
     """High levels of WWL, WBL and VDD in a write; WBL is high where DIN is 0."""
     high = [index for index in range(BITS) if not bit(data[cycle.word], index)]
-    wbl = max(settled(block, f"wbl{index}", cycle, path) for index in high) if high else None
-    return {"wwl": settled(block, f"wwl{cycle.word}", cycle, path), "wbl": wbl,
-            "vdd": settled(block, "vdd", cycle, path)}
+    wbl = max(held_level(block, f"wbl{index}", cycle, path) for index in high) if high else None
+    return {"wwl": held_level(block, f"wwl{cycle.word}", cycle, path), "wbl": wbl,
+            "vdd": held_level(block, "vdd", cycle, path)}
 
 
 def figures(path, data=DATA):
@@ -320,14 +390,15 @@ def figures(path, data=DATA):
     found = {"errors": len(errors)}
     for kind in KINDS:
         found[kind] = sum(error.kind == kind for error in errors)
-    for word, level in levels.items():
-        found[f"wwl{word}_high_v"] = level["wwl"]
-        if level["wbl"] is not None:
-            found[f"wbl_high_w{word}_v"] = level["wbl"]
-        for line in ("wwl", "wbl"):
-            if level[line] is not None and level[line] > level["vdd"] + SLACK:
-                raise MeasureError(f"{path}: {line.upper()} reaches {level[line]:.4g} V in the write of word "
-                                   f"{word}, above the {level['vdd']:.4g} V of its drivers' supply")
+    names = {"wwl": "wwl{word}_high_v", "wbl": "wbl_high_w{word}_v", "rwl": "rwl{word}_high_v"}
+    for (kind, word), lines in levels.items():
+        for line, value in lines.items():
+            if line == "vdd" or value is None:
+                continue
+            found[names[line].format(word=word)] = value
+            if value > lines["vdd"] + SLACK:
+                raise MeasureError(f"{path}: {line.upper()} reaches {value:.4g} V in the {kind} of word "
+                                   f"{word}, above the {lines['vdd']:.4g} V of its drivers' supply")
     Path(path).with_name(ERRORS).write_text("".join(f"{error}\n" for error in errors))
     return found
 

@@ -21,10 +21,15 @@ def read(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
 
+    try:
+        text = path.read_text(encoding="ascii")
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: byte {error.start} is not text that ngspice writes") from None
+
     blocks = []
     names = None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
             continue

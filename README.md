@@ -86,14 +86,14 @@ make test
 
 The testbenches are plain ngspice decks in `benches/`. `signoff` runs them on the extracted cells at every corner of the specification, and the post script `python -m wicklay.measure` turns the tables that a deck writes into figures. They are listed in the table below.
 
-| testbench          | conditions                                     | figures                                                                          |
-| ------------------ | ---------------------------------------------- | -------------------------------------------------------------------------------- |
-| `hold.sp`          | both word lines low, bitlines at VDD           | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                             |
-| `read.sp`          | RWL and RBL at VDD, WWL low                    | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                             |
-| `write.sp`         | WWL at VDD, WBL ramped at 0.18 mV/ns           | `margin_w0_mv`, `margin_w1_mv`, `ncurve_*`                                       |
-| `retention.sp`     | hold, supply from 1.00 V down in 10 mV steps   | `drv_mv`                                                                         |
-| `pattern.sp`       | `array_8x8`, 8 writes then 8 reads, 6 ns cycle | `errors`, `unflipped`, `wrong_read`, `disturbed`, `wwlK_high_v`, `wbl_high_wK_v` |
-| `pattern_droop.sp` | as `pattern.sp`, VDD 150 mV low in every cycle | as `pattern.sp`                                                                  |
+| testbench          | conditions                                     | figures                                                                                                 |
+| ------------------ | ---------------------------------------------- | ------------------------------------------------------------------------------------------------------- |
+| `hold.sp`          | both word lines low, bitlines at VDD           | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                                                    |
+| `read.sp`          | RWL and RBL at VDD, WWL low                    | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                                                    |
+| `write.sp`         | WWL at VDD, WBL ramped at 0.18 mV/ns           | `margin_w0_mv`, `margin_w1_mv`, `ncurve_*`                                                              |
+| `retention.sp`     | hold, supply from 1.00 V down in 10 mV steps   | `drv_mv`                                                                                                |
+| `pattern.sp`       | `array_8x8`, 8 writes then 8 reads, 6 ns cycle | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v` |
+| `pattern_droop.sp` | as `pattern.sp`, VDD 150 mV low in every cycle | as `pattern.sp`                                                                                         |
 
 The two pattern decks are written by `make benches` (`python -m wicklay.measure.pattern`) from the table of words that their post script judges against, and are committed.
 
