@@ -407,7 +407,7 @@ values and of the reads, and at each write's sample, and high while DIN
 changes and RBL is precharged.
 
 The errors at each corner are given in the table below, from one run of
-``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``7d9290b``, at
+``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``216b881``, at
 1.8 V and 27 C on the extracted array.
 
 =================  ====  ====  ====  ====  ====  ======
@@ -422,14 +422,17 @@ stretch row, fails at fs. There each of the 32 writes of a 1 leaves Q
 unflipped, and the same 32 cells read back wrong. This agrees with the
 crossing rows of the bitcell, by which the bare cell never writes a 1 at fs
 and 1.65 V (Section 1.3). The writes of a 0 and every read pass at fs under
-the droop. The write assist is not built yet, and the row is listed in
-``signoff/pending``. In the same run the settled WWL level under the droop
-was 1.650 V at every corner, and the highest WBL was 1.650 V at tt, ff and
-sf, 1.633 V at ss and 1.602 V at fs. At fs and ss the WBL driver's pfet
-carries the current that the failing or slow write draws through AW.
+the droop, and no cell of either testbench is lost after its read at any
+corner. The write assist is not built yet, and the row is listed in
+``signoff/pending``. In the same run the WWL and RWL levels under the droop
+were 1.650 V at every corner (RWL 1.6501 V at ff and sf), and the highest
+WBL was 1.650 V at tt, ss, ff and sf and 1.603 V at fs, where the WBL
+driver's pfet carries the current that the failing write draws through AW
+to the end of the pulse. Without the droop every level was 1.800 V, RWL
+1.8001 V at tt, sf and fs.
 
 The figure below shows the tt run for word 3 and bit 5, drawn by ``make
-figures`` from the tables of the same run. Word 3 holds 0xCC, so the cell
+figures`` from the tables of the same run. Word 3 holds 0x96, so the cell
 shows the write of a 1 into Q and the read of a 0. The floating RBL of a
 read 1 is lifted above VDD by the rising RWL.
 

@@ -219,10 +219,11 @@ in the table below.
        an error. The droop stays low during writes of both values.
      - The testbenches ``pattern.sp`` and ``pattern_droop.sp`` on the
        extracted ``array_8x8`` and the judge ``wicklay.measure.pattern``
-       with its tests. In the sign-off run on commit ``7d9290b`` the row
-       ``pattern`` counted 0 errors at every corner, and ``pattern_droop``
-       counted 64 at fs, each of the 32 writes of a 1 unflipped and read
-       back wrong. Under the fault ``word_line_held_low`` (WWL3 held low)
+       with its tests, and the probe of Section 4. In the sign-off run on
+       commit ``216b881`` the row ``pattern`` counted 0 errors at every
+       corner, and ``pattern_droop`` counted 64 at fs, each of the 32 writes
+       of a 1 unflipped and read back wrong. Under the fault
+       ``word_line_held_low`` (WWL3 held low)
        the same run counted exactly the 8 cells of word 3 as unflipped and
        their 8 bits as wrong reads at every corner, and
        ``tests/test_pattern.py`` requires these 16 errors on the schematic
@@ -263,3 +264,79 @@ The 2x2 block ``bitcell_quad`` and the arrays follow the tile axes of
 case 3. Their word lines run along y and their bitlines along x, and the
 one function ``tiler.axes`` maps the description's rows and columns onto
 them.
+
+
+4. Probe of the pattern judge
+=============================
+
+A probe ran the judge of ``wicklay.measure.pattern`` as of commit
+``153a0dc`` on tables written for each case, and on the timing of its decks,
+looking for a wrong array or bench that it would pass. It found the nine
+holes in the table below. Each is now a case of ``tests/test_pattern.py``;
+eight are mended, and one stays in as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 12
+
+   * - no.
+     - hole in ``153a0dc``
+     - mend
+     - status
+   * - 1
+     - The words came in complementary pairs (0x55 and 0xAA, and so on), so
+       a write of word 2j that also lands in word 2j+1 left that word at its
+       preset and was not seen.
+     - New words, no two equal or complements. A case runs every write that
+       also lands in every other word, 56 in all, and each shows an error.
+     - mended
+   * - 2
+     - DIN held the last word through the reads, so WWL7 opening during a
+       read rewrote word 7 with its own value.
+     - DIN takes the complement of word 7 for the reads.
+     - mended
+   * - 3
+     - A cell that lost its value after its own read, by that read or a
+       later one, was not seen.
+     - Every cell that was written and read right is looked at once more at
+       the end of the run (kind ``lost``). On the schematic array at tt,
+       WWL0 opened again during the read of word 7 loses bits 2, 3, 5 and 6
+       of word 0, the same bits as the Verilog model.
+     - mended
+   * - 4
+     - The level of a line was the median of the pulse after 0.5 ns, which
+       passes a line above its supply for 39 % of the write.
+     - The level is what the line stays at or under for 90 % of the pulse's
+       tail (the last 1 ns of a write, 0.5 ns of a read), resampled evenly
+       in time. Earlier in the pulse the cells' flip lifts WWL by up to
+       15 mV at ss, so a line above its supply only before the tail is still
+       passed.
+     - listed miss
+   * - 5
+     - The level of RWL was not judged.
+     - ``rwlK_high_v`` is printed for every read and fails the run above
+       VDD + 1 mV.
+     - mended
+   * - 6
+     - A table whose time runs back, or skips 1 ns, was judged.
+     - The time must rise in steps of at most 0.1 ns (the deck steps
+       50 ps at most).
+     - mended
+   * - 7
+     - A byte that is not text stopped the reader with a Python error rather
+       than a measurement error.
+     - The reader reads ASCII and names the byte.
+     - mended
+   * - 8
+     - The droop rose 5.70 ns into a cycle, before WWL had fully closed at
+       ss (5.74 ns), and the write was sampled at 5.9 ns on 1.8 V.
+     - The droop rises at 5.90 ns and the write is sampled at 5.85 ns. The
+       run fails where WWL is above 10 % of VDD at the sample, or VDD there
+       differs from its level in the write by more than 5 mV.
+     - mended
+   * - 9
+     - A write that resolved only after its word line closed counted as a
+       flipped cell.
+     - The cell must also be on the written side as the word line's input
+       falls (5.5 ns).
+     - mended
