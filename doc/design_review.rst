@@ -150,25 +150,27 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``7d9290b``, on 2 cores, with an empty HOME and the locked
+clone of commit ``c4826ea``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  9
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  12
 build    ``make all``                                            7
-test     ``make test`` (518 passed, 1 listed miss)               117
-check    ``make check``                                          4
-signoff  ``signoff run signoff/sram.toml``                       429
-total    wall time                                               565
+test     ``make test`` (550 passed, 2 listed misses)             172
+check    ``make check``                                          6
+signoff  ``signoff run signoff/sram.toml``                       508
+total    wall time                                               705
 =======  ======================================================  ========
 
-The run took 14.5 core-minutes of processor time (13.7 user and 0.7 system),
-of the 90 core-minutes. In the sign-off stage the testbenches took 260 s,
+The run took 17.6 core-minutes of processor time (17.1 user and 0.5 system),
+of the 90 core-minutes. In the sign-off stage the testbenches took 307 s,
 the pattern testbenches at five corners each among them, and the eight
-planted faults 167 s, of which the held word line reruns the pattern at five
-corners. Drc, lvs and pex of the 18 listed cells took 10 to 11 s each.
+planted faults 200 s, of which the held word line reruns the pattern at five
+corners. Drc, lvs and pex of the 18 listed cells took 12 s each. The test
+stage holds two schematic runs of the pattern at tt, the held word line and
+the word line opened again during a read.
 
 The pattern testbench caps the time step at 50 ps. On an earlier form of
 the deck (2 ns read pulse), ``signoff sim`` at tt took 80 s with a 10 ps cap,

@@ -618,11 +618,16 @@ def schematic_deck(text, corner="tt"):
                       f".param vdd={VDD}", body])
 
 
+def schematic_run(tmp_path_factory, name, make_deck):
+    """The table of a deck from make_deck(folder), run on the schematic array at tt."""
+    folder = tmp_path_factory.mktemp(name)
+    ngspice(schematic_deck(make_deck(folder)), folder, "pattern.sp")
+    return folder / "pattern.txt"
+
+
 @pytest.fixture(scope="module")
 def held_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("held")
-    ngspice(schematic_deck(patched_deck(folder)), folder, "pattern.sp")
-    return folder / "pattern.txt"
+    return schematic_run(tmp_path_factory, "held", patched_deck)
 
 
 def test_held_word_line_counts_exactly_that_word(held_run):
@@ -670,9 +675,7 @@ def reopened_deck(folder):
 
 @pytest.fixture(scope="module")
 def reopened_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("reopened")
-    ngspice(schematic_deck(reopened_deck(folder)), folder, "pattern.sp")
-    return folder / "pattern.txt"
+    return schematic_run(tmp_path_factory, "reopened", reopened_deck)
 
 
 def test_reopened_word_line_loses_the_bits_of_din(reopened_run):
