@@ -99,6 +99,12 @@ def cycle_of(kind, word):
     return next(cycle for cycle in pattern.schedule() if cycle.kind == kind and cycle.word == word)
 
 
+def hold(columns, word, index, stored, where):
+    """Cell word, index holding QB = stored over the rows in where."""
+    columns[f"qb_{word}_{index}"][where] = stored * VDD
+    columns[f"q_{word}_{index}"][where] = (1 - stored) * VDD
+
+
 def span(columns, start, end):
     time = columns["time"] / pattern.NS
     return (time >= start - 1e-6) & (time <= end + 1e-6)
@@ -236,8 +242,7 @@ def test_read_threshold_is_half_the_supply(tmp_path):
 def test_one_unflipped_write(tmp_path):
     columns = ideal()
     # cell 4, 6 keeps its preset: 0x3c has bit 6 at 0, so QB stays 1
-    columns["qb_4_6"][:] = VDD
-    columns["q_4_6"][:] = 0.0
+    hold(columns, 4, 6, 1, slice(None))
     read = cycle_of("read", 4)
     columns["rbl6"][span(columns, read.on + STEP, read.off)] = VDD
     assert errors_of(columns, tmp_path) == {("unflipped", 4, 6), ("wrong_read", 4, 6)}
@@ -246,9 +251,7 @@ def test_one_unflipped_write(tmp_path):
 def test_cell_flipped_back_after_its_write_is_a_wrong_read(tmp_path):
     columns = ideal()
     write = cycle_of("write", 2)
-    later = span(columns, write.start + pattern.CYCLE + 1, pattern.stop())
-    columns["qb_2_0"][later] = 0.0
-    columns["q_2_0"][later] = VDD
+    hold(columns, 2, 0, 0, span(columns, write.start + pattern.CYCLE + 1, pattern.stop()))
     read = cycle_of("read", 2)
     columns["rbl0"][span(columns, read.on + STEP, read.off)] = 0.0
     assert errors_of(columns, tmp_path) == {("wrong_read", 2, 0)}
@@ -257,10 +260,7 @@ def test_cell_flipped_back_after_its_write_is_a_wrong_read(tmp_path):
 def test_cell_lost_before_its_write_is_disturbed(tmp_path):
     columns = ideal()
     write = cycle_of("write", 7)
-    before = span(columns, 0.0, write.on)
-    value = pattern.bit(pattern.DATA[7], 3)
-    columns["qb_7_3"][before] = value * VDD
-    columns["q_7_3"][before] = (1 - value) * VDD
+    hold(columns, 7, 3, pattern.bit(pattern.DATA[7], 3), span(columns, 0.0, write.on))
     assert errors_of(columns, tmp_path) == {("disturbed", 7, 3)}
 
 
@@ -302,9 +302,7 @@ def test_last_word_written_again_on_its_read_is_lost():
 def test_cell_flipped_after_its_read_is_lost():
     columns = ideal()
     read = cycle_of("read", 2)
-    later = span(columns, read.off + 1, pattern.stop())
-    columns["qb_2_0"][later] = 0.0
-    columns["q_2_0"][later] = VDD
+    hold(columns, 2, 0, 0, span(columns, read.off + 1, pattern.stop()))
     errors, _ = pattern.judge(columns)
     assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 2, 0)}
 
@@ -313,10 +311,7 @@ def test_neighbour_flipped_by_a_later_read_is_lost():
     # the read of word 2 disturbs word 1, which was read before it
     columns = ideal()
     read = cycle_of("read", 2)
-    value = pattern.bit(pattern.DATA[1], 4)
-    later = span(columns, read.on + STEP, pattern.stop())
-    columns["qb_1_4"][later] = (1 - value) * VDD
-    columns["q_1_4"][later] = value * VDD
+    hold(columns, 1, 4, 1 - pattern.bit(pattern.DATA[1], 4), span(columns, read.on + STEP, pattern.stop()))
     errors, _ = pattern.judge(columns)
     assert {(error.kind, error.word, error.bit) for error in errors} == {("lost", 1, 4)}
 
@@ -329,10 +324,7 @@ def test_unflipped_cell_is_not_also_lost():
 def test_write_resolving_after_its_word_line_closes_is_unflipped():
     columns = ideal()
     write = cycle_of("write", 4)
-    value = pattern.bit(pattern.DATA[4], 2)
-    late = span(columns, write.on, write.off + STEP)
-    columns["qb_4_2"][late] = (1 - value) * VDD
-    columns["q_4_2"][late] = value * VDD
+    hold(columns, 4, 2, 1 - pattern.bit(pattern.DATA[4], 2), span(columns, write.on, write.off + STEP))
     errors, _ = pattern.judge(columns)
     assert {(error.kind, error.word, error.bit) for error in errors} == {("unflipped", 4, 2)}
 

@@ -132,10 +132,8 @@ TITLE = {
     True:  "* pattern_droop.sp  pattern on the 8x8 array under supply droop",
 }
 
-SUPPLY = {
-    False: "vdd    vdd   0  {vdd}",
-    True:  None,
-}
+# The steady supply; the droop deck's source is droop_source()
+SUPPLY = "vdd    vdd   0  {vdd}"
 
 
 def ns(value):
@@ -163,7 +161,7 @@ def pulse(on, off):
     return f"pulse(0 {{vdd}} {ns(on)} {ns(EDGE)} {ns(EDGE)} {ns(off - on - EDGE)} 1u)"
 
 
-def droop_source(data=DATA):
+def droop_source():
     low = CYCLE - RECOVER - SETUP / 2 - EDGE
     return (f"vdd    vdd   0  pulse({{vdd}} {{vdd-{DROOP}}} {ns(LEAD + SETUP / 2)} {ns(EDGE)} {ns(EDGE)} "
             f"{ns(low)} {ns(CYCLE)})")
@@ -208,7 +206,7 @@ def deck(droop=False, data=DATA):
              "* written words the post script judges the run against.", ""]
 
     lines += ["* supplies"]
-    lines.append(droop_source(data) if droop else SUPPLY[False])
+    lines.append(droop_source() if droop else SUPPLY)
     lines += ["vss    vss   0  0", ""]
 
     lines += ["* drivers and precharge of the bench"]
@@ -295,34 +293,34 @@ def stored(block, word, index, time, path):
     return int(at(block, f"qb_{word}_{index}", time, path) > at(block, f"q_{word}_{index}", time, path))
 
 
-def steps_of(block, data, path):
-    """The time column, refused unless it rises in steps of at most GAP from 0 past the end."""
+def check_steps(block, data, path):
+    """Refuse a time column unless it rises in steps of at most GAP from 0 past the end."""
     time = column(block, "time", path)
     last = end(data)
     if time[0] > 0 or time[-1] < last * NS:
         raise MeasureError(f"{path}: the run covers {time[0] / NS:.4g} to {time[-1] / NS:.4g} ns, "
                            f"not 0 to the last sample at {last:.4g} ns")
     step = np.diff(time)
-    if len(step) and step.min() <= 0:
+    if step.min() <= 0:
         where = int(np.argmin(step))
         raise MeasureError(f"{path}: time does not rise after {time[where] / NS:.6g} ns")
-    if len(step) and step.max() > GAP * NS * (1 + 1e-6):
+    if step.max() > GAP * NS * (1 + 1e-6):
         where = int(np.argmax(step))
         raise MeasureError(f"{path}: a step of {step[where] / NS:.4g} ns after {time[where] / NS:.6g} ns, "
                            f"wider than {GAP:.4g} ns")
-    return time
 
 
 def judge(block, data=DATA, path="table"):
     """Every error of the run, with the high levels of the lines in each cycle."""
-    steps_of(block, data, path)
+    check_steps(block, data, path)
     errors = []
     levels = {}
     held = set()
     for cycle in schedule(data):
         word = cycle.word
         if cycle.kind == "write":
-            closed(block, cycle, path)
+            levels[("write", word)] = write_levels(block, data, cycle, path)
+            closed(block, cycle, levels[("write", word)]["vdd"], path)
             for index in range(BITS):
                 wanted = bit(data[word], index)
                 if stored(block, word, index, cycle.start, path) == wanted:
@@ -332,7 +330,6 @@ def judge(block, data=DATA, path="table"):
                     errors.append(Error("unflipped", word, index))
                 else:
                     held.add((word, index))
-            levels[("write", word)] = write_levels(block, data, cycle, path)
         else:
             half = at(block, "vdd", cycle.sample, path) / 2
             for index in range(BITS):
@@ -348,9 +345,8 @@ def judge(block, data=DATA, path="table"):
     return errors, levels
 
 
-def closed(block, cycle, path):
-    """A write's sample must fall after its word line closes, on the supply of the write."""
-    vdd = held_level(block, "vdd", cycle, path)
+def closed(block, cycle, vdd, path):
+    """A write's sample must fall after its word line closes, on the supply (vdd) of the write."""
     wwl = at(block, f"wwl{cycle.word}", cycle.sample, path)
     if wwl > CLOSED * vdd:
         raise MeasureError(f"{path}: WWL{cycle.word} is still at {wwl:.4g} V when its write is sampled "
