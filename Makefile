@@ -74,7 +74,7 @@ benches:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: gds
+check: gds spice
 	$(PYTHON) -m wicklay check
 
 check-rings: gds

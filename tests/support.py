@@ -154,7 +154,7 @@ def components(text):
 
 
 def mos_devices(text):
-    """name -> (model, L, W, nf) of every sky130 MOS symbol."""
+    """name -> (model, L, W, nf, mult) of every sky130 MOS symbol."""
     found = {}
     for symbol, values in components(text):
         if not re.fullmatch(r"sky130_fd_pr/[np]fet\w*\.sym", symbol):
@@ -163,7 +163,7 @@ def mos_devices(text):
         if missing:
             raise ValueError(f"{symbol}: no {', '.join(missing)}")
         found[values["name"]] = (values["model"], float(values["L"]), float(values["W"]),
-                                 int(values.get("nf", 1)))
+                                 int(values.get("nf", 1)), int(values.get("mult", 1)))
     if not found:
         raise ValueError("no MOS device in the schematic")
     return found

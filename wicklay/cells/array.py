@@ -62,21 +62,16 @@ def arrange(entry, root, canvas):
     return tile, strap, plan, guard
 
 
-def ring_entry(plan, guard):
-    """The ring mapping with the inner box that the array draws."""
-    left, bottom, right, top = plan.inner
-    return {**guard, "inner": [round(right - left, 6), round(top - bottom, 6)]}
-
-
 def draw(entry, root, layout=None):
     canvas = Canvas(entry["cell"], layout)
-    tile, strap, plan, guard = arrange(entry, root, canvas)
+    tile, strap, plan, _ = arrange(entry, root, canvas)
     tiler.place(canvas, plan, tile, strap)
     tiler.through_straps(canvas, plan, strap)
     tiler.word_line_pins(canvas, plan)
     tiler.bitline_pins(canvas, plan)
     tiler.supplies(canvas, plan, tile, strap)
-    ring.draw(canvas, ring_entry(plan, guard), plan.ring, plan.ring, f"{entry['cell']}.ring")
+    _, (made,) = built(entry, root, plan)
+    ring.placed(canvas, made, f"{entry['cell']}.ring")
     canvas.box("boundary", 0, 0, plan.width, plan.height)
     canvas.size = (plan.width, plan.height)
     # Met2 within a spacing of the ring belongs to pins alone
@@ -87,13 +82,22 @@ def draw(entry, root, layout=None):
     return canvas
 
 
+def built(entry, root, plan=None):
+    """(block size, [ring]) of an array: the ring runs along the block outline."""
+    if plan is None:
+        _, _, plan, _ = arrange(entry, root, Canvas(entry["cell"]))
+    guard = entry["ring"]
+    made = ring.Ring(guard["type"], plan.ring, plan.inner, (0.0, 0.0, plan.width, plan.height),
+                     guard["contact_pitch"], entry["cell"])
+    return (plan.width, plan.height), [made]
+
+
 def guarded_gates(entry, root):
-    """(ring mapping as drawn, gates inside it): every device of the array."""
-    _, _, plan, guard = arrange(entry, root, Canvas(entry["cell"]))
+    """Gates inside the ring: every device of the array."""
+    _, _, plan, _ = arrange(entry, root, Canvas(entry["cell"]))
     strap = description.load(root / "cells" / f"{entry['strap']}.yaml")
     fingers = strap["decap"].get("fingers", 1)
-    gates = plan.words * plan.bits * len(bitcell.ROLES) + len(plan.straps) * plan.bits * fingers
-    return ring_entry(plan, guard), gates
+    return plan.words * plan.bits * len(bitcell.ROLES) + len(plan.straps) * plan.bits * fingers
 
 
 def netlist(entry, root):

@@ -2,8 +2,13 @@
 # mirror.py  a primitive sample beside its mirror image
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
+
+from wicklay import description
 from wicklay.canvas import Canvas
+from wicklay.cells import array
 from wicklay.description import DescriptionError, allow, require, tap_distance
+from wicklay.primitives import ring
 
 AXES = ("x", "y")
 KEYS = ["cell", "generator", "row", "tap_distance", "sample", "axis", "common"]
@@ -34,18 +39,73 @@ def name(net, copy, axis, common):
     return f"{net}{copy}"
 
 
+def copies(axis, size):
+    """(x, y, mirror_x, mirror_y) of the sample and of its image."""
+    width, height = size
+    if axis == "x":
+        return [(0.0, 0.0, False, False), (2 * width, 0.0, True, False)]
+    return [(0.0, 0.0, False, False), (0.0, 2 * height, False, True)]
+
+
+def outline(axis, size):
+    width, height = size
+    return (2 * width, height) if axis == "x" else (width, 2 * height)
+
+
+def moved(box, copy):
+    """A box (um) of the sample as it lies in one copy."""
+    x, y, mirror_x, mirror_y = copy
+    x0, y0, x1, y1 = box
+    if mirror_x:
+        x0, x1 = -x1, -x0
+    if mirror_y:
+        y0, y1 = -y1, -y0
+    return (round(x + x0, 6), round(y + y0, 6), round(x + x1, 6), round(y + y1, 6))
+
+
+def built(entry, root, seen=()):
+    """(cell size, [ring]) of any cell, in its own um, as its generator places every guard ring.
+
+    A mirror holds each ring of its sample twice, numbered by copy. A cell
+    without a ring gives (None, []).
+    """
+    kind = entry.get("generator")
+    where = entry.get("cell", "mirror")
+    if kind == "ring":
+        return ring.built(entry)
+    if kind == "array":
+        return array.built(entry, root)
+    if kind != "mirror":
+        return None, []
+
+    # Sample and axis are checked here before read(), so that a bad one is
+    # named even in a description that lacks other keys
+    sample, axis = entry.get("sample"), entry.get("axis")
+    if not isinstance(sample, str):
+        raise DescriptionError(f"{where}: 'sample' must name the mirrored cell")
+    if axis not in AXES:
+        raise DescriptionError(f"{where}.axis: {axis!r} is not one of {', '.join(AXES)}")
+    if sample == where or sample in seen:
+        raise DescriptionError(f"{where}: the samples loop back to {sample}")
+    size, rings = built(description.load(root / "cells" / f"{sample}.yaml"), root, (*seen, where))
+    if not rings:
+        return None, []
+    placed = []
+    for index, copy in enumerate(copies(axis, size)):
+        for made in rings:
+            placed.append(replace(made, inner=moved(made.inner, copy), outer=moved(made.outer, copy),
+                                  copy=f"{index}.{made.copy}" if made.copy else str(index)))
+    return outline(axis, size), placed
+
+
 def draw(entry, root, layout=None, generate=None):
     sample, axis, common = read(entry)
     canvas = Canvas(entry["cell"], layout)
     _, child = generate(sample, root, canvas.layout)
-    width, height = child.size
-    canvas.place(child.cell, 0, 0)
-    if axis == "x":
-        canvas.place(child.cell, 2 * width, 0, mirror_x=True)
-        canvas.size = (2 * width, height)
-    else:
-        canvas.place(child.cell, 0, 2 * height, mirror_y=True)
-        canvas.size = (width, 2 * height)
+    height = child.size[1]
+    for x, y, mirror_x, mirror_y in copies(axis, child.size):
+        canvas.place(child.cell, x, y, mirror_x=mirror_x, mirror_y=mirror_y)
+    canvas.size = outline(axis, child.size)
 
     # Pins of the top cell over the sample's own
     for net, shapes in child.pins.items():

@@ -13,15 +13,25 @@ from wicklay.checks.pins import described, guarded, open_top, region
 from wicklay.tech import sky130 as tech
 
 TYPES = ("ptap", "ntap")
-AXES = ("x", "y")
+LOOPS = ("tap", "li1", "met1")
+IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
+
+
+def loaded(module, what):
+    try:
+        return importlib.import_module(module)
+    except ImportError as error:
+        raise ValueError(f"the {what} cannot be loaded ({error})") from None
 
 
 def primitive():
     """The ring generator, loaded when a ring is first judged."""
-    try:
-        return importlib.import_module("wicklay.primitives.ring")
-    except ImportError as error:
-        raise ValueError(f"the ring primitive cannot be loaded ({error})") from None
+    return loaded("wicklay.primitives.ring", "ring primitive")
+
+
+def placement():
+    """The mirror generator, which places the rings of every kind of cell."""
+    return loaded("wicklay.cells.mirror", "mirror generator")
 
 # ---------------------------------------------------------------------------
 # Rings named by a description
@@ -42,34 +52,30 @@ def guarded_device(entry, where):
     return ring, kind, description.whole(device.get("fingers", 1), f"{where}.device.fingers")
 
 
-def named(root, name, entry, seen=()):
-    """Every guard ring the block holds, as (where, ring mapping, type, fingers)."""
-    kind = entry["generator"]
-    if kind == "ring":
-        return [(name, *guarded_device(entry, name))]
-    if kind == "array":
-        return [array_ring(root, name, entry)]
-    if kind != "mirror":
-        return []
-    sample, axis = entry.get("sample"), entry.get("axis")
-    if not isinstance(sample, str):
-        raise ValueError(f"{name}: 'sample' must name the mirrored cell")
-    if axis not in AXES:
-        raise ValueError(f"{name}.axis: {axis!r} is not one of {', '.join(AXES)}")
-    if sample in seen or sample == name:
-        raise ValueError(f"{name}: the samples loop back to {sample}")
-    copied = description.load(root / "cells" / f"{sample}.yaml")
-    return 2 * named(root, sample, copied, (*seen, name))
+def guarded_gates(root, name, entry):
+    """Gates that the ring held in this cell's description guards."""
+    if entry["generator"] == "array":
+        from wicklay.cells import array
+        return array.guarded_gates(entry, root)
+    return guarded_device(entry, name)[2]
 
 
-def array_ring(root, name, entry):
-    """The array's ring as drawn, around every device of the array."""
-    from wicklay.cells import array
-    try:
-        drawn, gates = array.guarded_gates(entry, root)
-    except description.DescriptionError as error:
-        raise ValueError(str(error)) from None
-    return name, drawn, drawn["type"], gates
+def named(root, name, entry):
+    """Every guard ring the block holds, as (built ring in block um, gates it guards)."""
+    if entry["generator"] == "ring":
+        guarded_device(entry, name)
+    _, built = placement().built({**entry, "cell": name}, root)
+    gates = {}
+    for ring in built:
+        if ring.cell not in gates:
+            held = entry if ring.cell == name else description.load(root / "cells" / f"{ring.cell}.yaml")
+            gates[ring.cell] = guarded_gates(root, ring.cell, held)
+    return [(ring, gates[ring.cell]) for ring in built]
+
+
+def label(ring):
+    copy = f" copy {ring.copy}" if ring.copy else ""
+    return f"{ring.type} ring of {ring.cell}{copy}"
 
 # ---------------------------------------------------------------------------
 # Ring closure
@@ -81,82 +87,100 @@ def to_box(box, dbu):
     return db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu))
 
 
-def closed(tap, inner=None, dbu=0.001):
-    """None when the tap is one polygon with one hole over the inner box (um), else the fault."""
+def um(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}, {box.right * dbu:.3f}, {box.top * dbu:.3f})"
+
+
+def closed(loop, inner=None, dbu=0.001, label="tap"):
+    """None when the layer is one polygon with one hole over the inner box (um), else the fault."""
     # Corners that only touch are kept apart, because a point contact
     # carries no current and leaves the ring open
-    pieces = list(tap.merged(True, 0).each())
+    pieces = list(loop.merged(True, 0).each())
     if len(pieces) != 1:
-        return f"the tap is {len(pieces)} pieces, not one"
+        return f"the {label} is {len(pieces)} pieces, not one"
     ring = pieces[0]
     if ring.holes() != 1:
-        return f"the tap has {ring.holes()} holes, not one"
+        return f"the {label} has {ring.holes()} holes, not one"
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     if inner is not None and not (db.Region(to_box(inner, dbu)) - hole).is_empty():
-        box = hole.bbox()
-        return (f"the hole ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}, {box.right * dbu:.3f}, "
-                f"{box.top * dbu:.3f}) does not cover the inner box {tuple(inner)}")
+        return f"the hole {um(hole.bbox(), dbu)} does not cover the inner box {tuple(inner)}"
     return None
 
 
-def alone(name, rings):
-    """Each distinct ring drawn on its own canvas must close."""
+def alone(rings):
+    """Each distinct built ring, drawn on its own canvas, must close on every loop."""
     generator = primitive()
     faults, drawn = [], set()
-    for where, ring, kind, _ in rings:
-        key = repr(sorted(ring.items()))
+    for ring, _ in rings:
+        x0, y0, x1, y1 = ring.inner
+        key = (ring.type, ring.width, ring.pitch, round(x1 - x0, 6), round(y1 - y0, 6))
         if key in drawn:
             continue
         drawn.add(key)
-        canvas = Canvas(f"{name}_ring")
-        made = generator.draw(canvas, ring, 0.0, 0.0, where=f"{where}.ring")
-        fault = closed(canvas.region("tap"), made.inner, canvas.layout.dbu)
-        if fault:
-            faults.append(f"{kind} ring of {where} drawn alone: {fault}")
+        canvas = Canvas("alone")
+        generator.placed(canvas, ring, f"{ring.cell}.ring")
+        for layer in LOOPS:
+            fault = closed(canvas.region(layer), ring.inner, canvas.layout.dbu, layer)
+            if fault:
+                faults.append(f"{label(ring)} drawn alone: {fault}")
     return faults
 
 
-def holes(tap):
-    """Every hole of the merged tap, as a Region each."""
-    found = []
-    for polygon in tap.merged(True, 0).each():
-        for index in range(polygon.holes()):
-            found.append(db.Region(db.Polygon(list(polygon.each_point_hole(index)))))
+def layers(layout, cell):
+    """Each ring type's tap and the metal loops, flat."""
+    found = {layer: region(layout, cell, *tech.LAYERS[layer]) for layer in ("tap", "li1", "met1", "nwell")}
+    for kind, implant in IMPLANTS.items():
+        typed = found["tap"] & region(layout, cell, *tech.LAYERS[implant])
+        found[kind] = typed & found["nwell"] if kind == "ntap" else typed - found["nwell"]
     return found
 
 
+def loop_fault(drawn, ring, layer, dbu):
+    """The fault of one loop of a ring, judged in the band of its built boxes."""
+    inner = to_box(ring.inner, dbu)
+    band = db.Region(to_box(ring.outer, dbu)) - db.Region(inner)
+    loop = drawn & band
+    # Bare parts of the band in horizontal strips, lowest first
+    bare = (band - loop).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    pieces = sorted((piece.bbox() for piece in bare.each()), key=lambda box: (box.bottom, box.left))
+    places = ", ".join(um(box, dbu) for box in pieces[:2])
+    if len(pieces) > 2:
+        places += f" and {len(pieces) - 2} more"
+    fault = closed(loop, ring.inner, dbu, layer)
+    if fault:
+        return f"{fault}, bare at {places} um" if places else fault
+    if places:
+        return f"the {layer} leaves the band bare at {places} um"
+    return None
+
+
 def in_block(layout, cell, rings):
-    """The block's tap of each type has one hole a ring, each around its device's gates."""
+    """Every loop of each ring closed at its built boxes, with its own gates in the hole."""
     dbu = layout.dbu
-    tap = region(layout, cell, *tech.LAYERS["tap"])
-    nwell = region(layout, cell, *tech.LAYERS["nwell"])
+    shapes = layers(layout, cell)
     gates = (region(layout, cell, *tech.LAYERS["poly"]) & region(layout, cell, *tech.LAYERS["diff"])).merged()
     boxes = [gate.bbox() for gate in gates.each()]
-    faults, counts = [], []
-    for kind in TYPES:
-        wanted = sorted(fingers for _, _, ring_kind, fingers in rings if ring_kind == kind)
-        if not wanted:
-            continue
-        typed = tap & nwell if kind == "ntap" else tap - nwell
-        found = holes(typed)
-        if len(found) != len(wanted):
-            faults.append(f"the {kind} tap has {len(found)} holes for {len(wanted)} named rings")
-            continue
-        held = []
-        for hole in found:
-            held.append(sum(1 for box in boxes if (db.Region(box) - hole).is_empty()))
-        if sorted(held) != wanted:
-            spots = ", ".join(f"{count} at ({hole.bbox().center().x * dbu:.3f}, {hole.bbox().center().y * dbu:.3f})"
-                              for count, hole in zip(held, found))
-            faults.append(f"the {kind} holes hold {spots} gates where the rings guard "
-                          f"{', '.join(map(str, wanted))}")
-            continue
-        counts.append(f"{len(wanted)} {kind} around {'+'.join(map(str, sorted(held)))} gates")
+    faults, held = [], {}
+    for ring, wanted in rings:
+        for layer in LOOPS:
+            fault = loop_fault(shapes[ring.type if layer == "tap" else layer], ring, layer, dbu)
+            if fault:
+                faults.append(f"{label(ring)} in the block: {fault}")
+
+        inner = to_box(ring.inner, dbu)
+        count = sum(1 for box in boxes if box.inside(inner))
+        if count != wanted:
+            centre = inner.center()
+            faults.append(f"{label(ring)}: the hole at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um holds "
+                          f"{count} gates where the ring guards {wanted}")
+        held.setdefault(ring.type, []).append(count)
+    counts = [f"{len(held[kind])} {kind} around {'+'.join(map(str, held[kind]))} gates"
+              for kind in TYPES if kind in held]
     return faults, counts
 
 
 def judge(name, gds, rings):
-    faults = alone(name, rings)
+    faults = alone(rings)
     layout, cell = open_top(gds, name)
     more, counts = in_block(layout, cell, rings)
     faults += more
@@ -165,21 +189,20 @@ def judge(name, gds, rings):
     return f"PASS rings {name}: closed alone and in the block, " + ", ".join(counts)
 
 
+def cell_line(root, out, name, entry):
+    rings = named(root, name, entry)
+    if not rings:
+        return f"SKIP rings {name}: no guard ring named"
+    return judge(name, out / "gds" / f"{name}.gds", rings)
+
+
 def run(root, out):
     lines = []
     for name, entry, error in described(root):
         if error:
             lines.append(f"FAIL rings {name}: {error}")
-            continue
-        try:
-            rings = named(root, name, entry)
-        except ValueError as fault:
-            lines.append(f"FAIL rings {name}: {fault}")
-            continue
-        if not rings:
-            lines.append(f"SKIP rings {name}: no guard ring named")
         else:
-            lines.append(guarded("rings", name, judge, name, out / "gds" / f"{name}.gds", rings))
+            lines.append(guarded("rings", name, cell_line, root, out, name, entry))
     if not lines:
         lines.append("FAIL rings: no cell is described")
     return lines

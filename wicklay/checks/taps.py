@@ -13,62 +13,148 @@ from wicklay.tech import sky130 as tech
 
 TILE = "a tile is tapless by design and is judged between straps by sign-off"
 
+DEEP_NWELL = tech.LAYERS["dnwell"]
+DEEP = f"deep n-well is not modelled, and the cell holds some on {DEEP_NWELL[0]}/{DEEP_NWELL[1]}"
+
+# Taps are grown on a grid SCALE times finer than the database unit, so that
+# the circle fits between its radius and one unit more on integer vertices.
+# MARGIN sub-units are kept clear of both bounds because the merges round
+# edge crossings to the grid.
+SCALE         = 32
+MARGIN        = 2
+MAGNIFY       = db.ICplxTrans(SCALE)
+COARSEST_DBU  = 0.001
+
 
 def limit(entry, name):
     """The block's tap_distance in um, read as the generators read it."""
     return description.tap_distance(entry, f"cells/{name}.yaml")
 
+# ---------------------------------------------------------------------------
+# Grown taps
+# ---------------------------------------------------------------------------
 
-def circle(radius, step):
-    """A polygon inscribed in a circle of the radius, short of it by under one grid step (both in dbu)."""
-    # Vertices are truncated toward the centre so that the polygon stays
-    # inside the circle, and the truncation is paid from the same grid step.
-    budget = step - math.sqrt(2)
-    sides = 8
-    while radius * (1 - math.cos(math.pi / sides)) >= budget:
+
+def encloses(points, inner, outer):
+    """Whether every vertex is inside the outer radius and every edge clear of the inner one."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        if cross <= 0 or x0 * x0 + y0 * y0 > outer * outer:
+            return False
+        if cross * cross < inner * inner * ((x1 - x0) ** 2 + (y1 - y0) ** 2):
+            return False
+    return True
+
+
+def circle(radius):
+    """A polygon that holds the circle of the radius in dbu and lies within one dbu of it, in sub-units."""
+    inner = SCALE * radius + MARGIN
+    outer = SCALE * (radius + 1) - MARGIN
+    middle = outer - 1
+    lowest = middle - math.sqrt(0.5)
+    sides = max(8, math.ceil(math.pi / math.acos(inner / lowest)))
+    while True:
+        points = [(round(middle * math.cos(2 * math.pi * index / sides)),
+                   round(middle * math.sin(2 * math.pi * index / sides))) for index in range(sides)]
+        if encloses(points, inner, outer):
+            return db.Polygon([db.Point(x, y) for x, y in points])
         sides += 4
-    points = [db.Point(int(radius * math.cos(2 * math.pi * index / sides)),
-                       int(radius * math.sin(2 * math.pi * index / sides))) for index in range(sides)]
-    return db.Polygon(points)
 
 
-def uncovered(pairs, radius, step):
-    """What of each target lies farther than the radius from its own taps."""
-    left = db.Region()
+def apart(one, other):
+    """Least distance between two boxes."""
+    dx = max(0, one.left - other.right, other.left - one.right)
+    dy = max(0, one.bottom - other.top, other.bottom - one.top)
+    return math.hypot(dx, dy)
+
+
+def pieces(pairs):
+    """Every polygon of the targets, with its own taps as (distance, tap), nearest first."""
+    found = []
     for target, taps in pairs:
-        grown = taps.minkowski_sum(circle(radius, step)) if radius > 0 else taps
-        left += target - grown
-    return left
+        polygons = list(taps.each())
+        for piece in target.each():
+            box = piece.bbox()
+            near = sorted(((apart(box, tap.bbox()), index) for index, tap in enumerate(polygons)))
+            found.append((piece, [(distance, polygons[index]) for distance, index in near]))
+    return found
 
 
-def reach(pairs, most, step):
-    """Least radius in dbu, in grid steps up to `most`, that covers every target, or None."""
-    if not uncovered(pairs, most, step).is_empty():
+def uncovered(found, radius):
+    """Index and part of the first piece left farther than the radius in dbu from its taps, or None."""
+    shape = circle(radius) if radius > 0 else None
+    grown = {}
+    for number, (piece, near) in enumerate(found):
+        left = db.Region(piece)
+        for distance, tap in near:
+            # Taps beyond the radius plus one dbu can reach no part of the piece
+            if distance > SCALE * (radius + 1):
+                break
+            key = id(tap)
+            if key not in grown:
+                # Summed from the circle's side, which klayout does several times faster
+                grown[key] = db.Region(shape.minkowski_sum(tap, False) if shape else tap)
+            left -= grown[key]
+            if left.is_empty():
+                break
+        if not left.is_empty():
+            return number, left
+    return None
+
+
+def reach(found, most):
+    """Least radius in dbu, up to `most`, that covers every piece, or None.
+
+    The true distance lies within one dbu of the radius found, because each
+    trial circle holds its radius and stays short of one dbu more.
+    """
+    if uncovered(found, most):
         return None
-    low, high = 0, math.ceil(most / step)
+    low, high = 0, most
     while low < high:
         middle = (low + high) // 2
-        if uncovered(pairs, min(middle * step, most), step).is_empty():
+        left = uncovered(found, middle)
+        if left is None:
             high = middle
         else:
+            # Try the piece that failed first from now on
+            found.insert(0, found.pop(left[0]))
             low = middle + 1
-    return min(low * step, most)
+    return low
+
+# ---------------------------------------------------------------------------
+# Judgement
+# ---------------------------------------------------------------------------
+
+
+def refuse_deep_well(layout, cell):
+    if not region(layout, cell, *DEEP_NWELL).is_empty():
+        raise ValueError(DEEP)
 
 
 def judge(name, gds, distance):
+    """PASS when each n-well lies within the distance of an n-tap and p-diffusion of a p-tap.
+
+    Every point of a well is judged, not only the diffusion in it, which is
+    stricter than the kit's latch-up rule. Deep n-well is refused.
+    """
     layout, cell = open_top(gds, name)
     dbu = layout.dbu
-    step = round(tech.GRID / dbu)
+    if dbu > COARSEST_DBU * (1 + 1e-9):
+        raise ValueError(f"{gds}: database unit {dbu:g} um is too coarse to measure to 1 nm")
+    refuse_deep_well(layout, cell)
     most = round(distance / dbu)
-    # The circle's truncated vertices need a few database units of room in a grid step
-    if step < 4:
-        raise ValueError(f"{gds}: database unit {dbu:g} um is too coarse to measure on the {tech.GRID} um grid")
 
-    # Taps and targets
-    tap = region(layout, cell, *tech.LAYERS["tap"]).merged()
-    nwell = region(layout, cell, *tech.LAYERS["nwell"]).merged()
-    diff = region(layout, cell, *tech.LAYERS["diff"]).merged()
-    ntap, ptap = tap & nwell, tap - nwell
+    # Taps and targets, in sub-units
+    tap = region(layout, cell, *tech.LAYERS["tap"]).merged().transformed(MAGNIFY)
+    nwell = region(layout, cell, *tech.LAYERS["nwell"]).merged().transformed(MAGNIFY)
+    diff = region(layout, cell, *tech.LAYERS["diff"]).merged().transformed(MAGNIFY)
+    nsdm = region(layout, cell, *tech.LAYERS["nsdm"]).merged().transformed(MAGNIFY)
+    psdm = region(layout, cell, *tech.LAYERS["psdm"]).merged().transformed(MAGNIFY)
+
+    # A tap takes its kind from the well, less any part under the other implant
+    ntap = (tap & nwell) - psdm
+    ptap = (tap - nwell) - nsdm
     pdiff = diff - nwell
 
     # A well counts only the n-taps inside it; the substrate is one body
@@ -79,7 +165,7 @@ def judge(name, gds, distance):
         inside = ntap & own
         if inside.is_empty():
             spot = well.bbox().center()
-            faults.append(f"n-well at ({spot.x * dbu:.3f}, {spot.y * dbu:.3f}) holds no n-tap")
+            faults.append(f"n-well at ({spot.x / SCALE * dbu:.3f}, {spot.y / SCALE * dbu:.3f}) holds no n-tap")
         else:
             wells.append((own, inside))
     if not pdiff.is_empty() and ptap.is_empty():
@@ -95,10 +181,11 @@ def judge(name, gds, distance):
             continue
         if not pairs:
             continue
-        radius = reach(pairs, most, step)
+        parts = pieces(pairs)
+        radius = reach(parts, most)
         if radius is None:
-            spot = next(uncovered(pairs, most, step).each()).bbox().center()
-            faults.append(f"{kind} at ({spot.x * dbu:.3f}, {spot.y * dbu:.3f}) is farther than "
+            spot = uncovered(parts, most)[1].bbox().center()
+            faults.append(f"{kind} at ({spot.x / SCALE * dbu:.3f}, {spot.y / SCALE * dbu:.3f}) is farther than "
                           f"{distance:g} um from {tap_name}")
         else:
             found.append(f"{kind} within {radius * dbu:.3f} um of {tap_name}")
@@ -108,20 +195,27 @@ def judge(name, gds, distance):
     return f"PASS taps {name}: " + ", ".join(found) + f" (limit {distance:g} um)"
 
 
+def judge_tile(name, gds):
+    layout, cell = open_top(gds, name)
+    refuse_deep_well(layout, cell)
+    return f"SKIP taps {name}: {TILE}"
+
+
 def run(root, out):
     lines = []
     for name, entry, error in described(root):
+        gds = out / "gds" / f"{name}.gds"
         if error:
             lines.append(f"FAIL taps {name}: {error}")
         elif entry.get("row"):
-            lines.append(f"SKIP taps {name}: {TILE}")
+            lines.append(guarded("taps", name, judge_tile, name, gds))
         else:
             try:
                 distance = limit(entry, name)
             except ValueError as fault:
                 lines.append(f"FAIL taps {name}: {fault}")
                 continue
-            lines.append(guarded("taps", name, judge, name, out / "gds" / f"{name}.gds", distance))
+            lines.append(guarded("taps", name, judge, name, gds, distance))
     if not lines:
         lines.append("FAIL taps: no cell is described")
     return lines

@@ -27,6 +27,9 @@ class Ring:
     width: float
     inner: tuple
     outer: tuple
+    pitch: float = None
+    cell: str = ""
+    copy: str = ""
 
 
 def read(entry, where="ring"):
@@ -89,6 +92,36 @@ def draw(canvas, entry, x=0.0, y=0.0, where="ring"):
     return ring
 
 
+def placed(canvas, ring, where="ring"):
+    """Draw a built ring at its own boxes."""
+    x0, y0, x1, y1 = ring.inner
+    entry = {"type": ring.type, "inner": [tech.snap(x1 - x0), tech.snap(y1 - y0)],
+             "width": ring.width, "contact_pitch": ring.pitch}
+    return draw(canvas, entry, x0, y0, where)
+
+# ---------------------------------------------------------------------------
+# Ring of a ring cell
+# ---------------------------------------------------------------------------
+
+
+def built(entry, plan=None):
+    """(cell size, [ring]) of a ring cell, in the cell's own um.
+
+    The outline grows onto the routing pitch, past the inner size that the
+    description asks for. The generator places its ring from this answer,
+    and so do the checks.
+    """
+    where = entry.get("cell", "ring")
+    size = read(entry.get("ring"), f"{where}.ring")
+    if plan is None:
+        plan = arranged(entry, Canvas(where))
+    width = size["width"]
+    right = max(plan.width, route.on_pitch(size["inner"][0] + 2 * width))
+    top = max(plan.height, route.on_pitch(size["inner"][1] + 2 * width))
+    inner = (width, width, tech.snap(right - width), tech.snap(top - width))
+    made = Ring(size["type"], width, inner, (0.0, 0.0, right, top), size["contact_pitch"], where)
+    return (right, top), [made]
+
 # ---------------------------------------------------------------------------
 # Sample: a device in its ring
 # ---------------------------------------------------------------------------
@@ -100,7 +133,8 @@ def ports(entry):
     return ["D", "G", "S", "B"]
 
 
-def cell(entry, root=None, layout=None):
+def arranged(entry, canvas):
+    """The device drawn into the canvas where its terminals reach their tracks."""
     where = entry.get("cell", "ring")
     allow(entry, SAMPLE_KEYS, where)
     require(entry, ["ring", "device", "tap_distance"], where)
@@ -119,16 +153,20 @@ def cell(entry, root=None, layout=None):
     frame = route.Frame(shapes=tech.snap(width + tech.rule("difftap.3") + tech.rule("nsd.5a")),
                         tracks=tech.snap(width + clear))
 
-    canvas = Canvas(entry["cell"], layout)
-
     def content(target, x, y):
         return mos.terminals(mos.draw(target, entry["device"], x, y, f"{where}.device"))
 
-    plan = route.arrange(canvas, content, frame, extra=["B"])
-    plan.width = max(plan.width, route.on_pitch(size["inner"][0] + 2 * width))
-    plan.height = max(plan.height, route.on_pitch(size["inner"][1] + 2 * width))
-    inner = [tech.snap(plan.width - 2 * width), tech.snap(plan.height - 2 * width)]
-    draw(canvas, {**entry["ring"], "inner": inner}, width, width, f"{where}.ring")
+    return route.arrange(canvas, content, frame, extra=["B"])
+
+
+def cell(entry, root=None, layout=None):
+    where = entry.get("cell", "ring")
+    canvas = Canvas(entry["cell"], layout)
+    plan = arranged(entry, canvas)
+    (plan.width, plan.height), (made,) = built(entry, plan)
+    placed(canvas, made, f"{where}.ring")
+
+    width = made.width
     row = plan.rows["B"]
     for x in (width / 2, plan.width - width / 2):
         plan.terminals.append(route.Terminal("B", tech.snap(x), row, row, "down", contacted=False))
