@@ -212,6 +212,66 @@ deleted sides face each other across the seam. The own ring-closure check
 (``make check-rings``) fails on all five ring cells.
 
 
+2.4 Own checks
+--------------
+
+Extraction and LVS cannot see an off-grid pin, an untapped well or a guard
+ring with a gap in one layer, so ``python -m wicklay check`` judges these on
+the built GDS of every described cell. A cell gets one PASS, SKIP or FAIL line
+from each check, and a check that cannot read its input (a missing GDS or
+netlist, a garbled description) fails the cell. The rules are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 64 28
+
+   * - check
+     - rule
+     - not judged
+   * - pins
+     - Each pin on met2.pin (69/16) is one rectangle whose centre is on a
+       crossing of the met2 routing tracks (pitch 0.46 um, offset 0.23 um,
+       1 nm slack) and is covered by drawn met2. It carries exactly one
+       label, and the label is a port of the cell's netlist. Every port has
+       a pin.
+     - tiles and the quad, whose pins are rails and word lines
+   * - taps
+     - Every point of each n-well is within the tap distance (15 um) of an
+       n-tap inside that well, and every p-diffusion within it of a p-tap.
+       A tap is typed by its well and implant, and a tap across a well edge
+       counts on each side only for its part there. Deep n-well is refused.
+     - tiles, which are judged between straps by sign-off
+   * - rings
+     - Each guard ring that a description names is judged at the box where
+       its generator places it. The tap, li1 and met1 of the ring, clipped
+       to the band between its inner and outer boxes, each form one closed
+       loop that covers the band, and the hole holds exactly the gates that
+       the ring's description guards.
+     - cells without a ring
+
+The tap check judges the whole n-well, not only the diffusion in it, which
+is stricter than the latch-up rule of the PDK. The reported distance is
+exact to 1 nm, because the taps are grown by a polygon that holds the circle
+of the trial radius and lies within 1 nm outside it, and the radius is found
+by bisection to 1 nm. A point 2 nm past the limit fails and one 2 nm inside
+it passes, on an axis and on the diagonal. Deep n-well and isolated p-wells
+are not modelled, so a cell that holds deep n-well (64/18) fails with that
+reason.
+
+The labels are the texts that Magic reads as labels when it loads a GDS,
+which for met2 are the texts on 69/5, 69/16 and 69/20. The ring generator
+widens the inner box of a ring cell so that the outline stays on the routing
+pitch, and the check takes the built box from the same function as the
+generator, so that the two cannot differ. A gate that no ring names may lie
+outside every ring, and a tap loop that no description names is not judged.
+Gates in a hole are counted and not matched by place, so a named device
+moved out of its ring while another gate takes its place is not seen (a
+listed miss of the tests).
+
+In ``make check`` on commit ``ed3dd72`` every listed cell passed each check
+that judges it. The checks took 3.0 s together.
+
 3. Arrays
 =========
 

@@ -342,3 +342,128 @@ eight are mended, and one stays in as a listed miss.
      - The cell must also be on the written side as the word line's input
        falls (5.5 ns).
      - mended
+
+
+5. Holes of the own checks
+==========================
+
+Thirteen weaknesses of the pin, tap and ring checks, ways in which a wrong
+layout would pass, were found by reading the checks when the device
+primitives were built. Each is now a case of ``tests/test_pins.py``,
+``tests/test_taps.py`` or ``tests/test_rings.py``, written before the check
+was mended and run against the checks of commit ``db6a539`` first. They are
+given in the table below, with the cases and the result as of commit
+``ed3dd72``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 12
+
+   * - no.
+     - weakness
+     - cases
+     - result
+   * - 1
+     - Ring: holes were matched to rings by their sorted gate counts, not by
+       place, so two rings with their devices swapped passed.
+     - ``test_swapped_devices_fail`` (both orders, passing and failing)
+     - mended
+   * - 2
+     - Ring: a named gate outside every hole passed.
+     - ``test_named_gate_outside_its_ring_fails``,
+       ``test_unnamed_gate_outside_the_ring_passes``,
+       ``test_gate_at_the_hole_edge``
+     - mended
+   * - 3
+     - Ring: a second tap loop of the same type broke the hole count, and
+       its gate could make up the count of a cut ring.
+     - ``test_second_tap_loop_is_not_judged`` (loop apart or touching,
+       named ring closed or cut)
+     - mended
+   * - 4
+     - Ring: the ring drawn alone took the inner size of the description,
+       while the generator widens it onto the pitch.
+     - ``test_ring_is_judged_at_its_built_box``,
+       ``test_mirror_copy_is_judged_at_its_built_box``,
+       ``test_ring_is_drawn_alone_at_its_built_box``, the built-box tests
+     - mended
+   * - 5
+     - Ring: only the tap loop was judged.
+     - ``test_gap_in_one_loop_fails`` (tap, li1, met1),
+       ``test_one_step_gap_in_met1_fails``, ``test_narrowed_loop_fails``,
+       ``test_routing_across_the_ring_passes``
+     - mended
+   * - 6
+     - Pin: the centre was that of the bounding box, which can lie off an
+       L-shaped pin.
+     - ``test_l_shaped_pin_fails``, ``test_l_of_two_pin_boxes_fails``,
+       ``test_rectangle_drawn_as_polygon_passes``
+     - mended
+   * - 7
+     - Pin: label texts were not compared with the netlist's ports, and a
+       pin without a label passed.
+     - ``test_pin_without_label_fails``, ``test_label_not_a_port_fails``,
+       ``test_two_labels_on_one_pin_fail``, ``test_port_without_pin_fails``,
+       ``test_missing_netlist_fails``, ``test_garbled_netlist_fails``
+     - mended
+   * - 8
+     - Pin: a pin shape with no drawn met2 under it passed.
+     - ``test_pin_without_drawn_met2_fails``,
+       ``test_metal_one_nm_short_fails``,
+       ``test_metal_exactly_under_pin_passes``
+     - mended
+   * - 9
+     - Pin: which texts are labels was not settled. Magic's tech file of the
+       PDK reads texts on 69/5, 69/16 and 69/20 as met2 labels, so texts on
+       69/20 are now judged too.
+     - ``test_text_on_met2_label_layers_is_judged``,
+       ``test_text_on_met2_resistor_fails``,
+       ``test_text_that_names_no_wire_is_passed_over``,
+       ``test_text_on_other_label_layers_fails``
+     - mended
+   * - 10
+     - Tap: distances read up to about 10 nm high, so a point just inside
+       the limit could fail.
+     - ``test_axis_point_near_limit``, ``test_diagonal_point_near_limit``
+       (2 nm each side), ``test_strip_between_two_taps`` (twice the limit
+       plus and minus 4 nm), ``test_distance_reads_exactly`` (5.000 um at
+       3 by 4 um)
+     - mended
+   * - 11
+     - Tap: the whole n-well must be within reach, which is stricter than
+       the latch-up rule, and this was not written down.
+     - ``test_bare_well_far_end`` (14.5 um passes, 15.5 um fails)
+     - mended
+   * - 12
+     - Tap: deep n-well and isolated p-wells are not modelled, and a cell
+       holding deep n-well passed.
+     - ``test_deep_n_well_fails``, ``test_deep_n_well_in_a_child_fails``,
+       ``test_tile_with_deep_n_well_fails``
+     - mended
+   * - 13
+     - Tap: a tap across a well edge must count on each side only for its
+       part there.
+     - ``test_tap_across_well_edge_near``, ``test_tap_across_well_edge_far``
+     - held (the old check already split it)
+
+Four more holes were found while the cases were written. A tap or a ring
+under the wrong implant was credited by its well alone
+(``test_tap_outside_well_by_implant``, ``test_tap_in_well_by_implant``,
+``test_tap_under_the_wrong_implant_fails``). A tile was skipped without its
+GDS being opened, so deep n-well in a tile passed
+(``test_tile_without_gds_fails``). The netlist reader dropped the ports after
+a blank line inside a continued port list
+(``test_continued_port_list_is_read_whole``). All four are mended. One hole
+stays in as a listed miss: gates in a hole are counted and not matched to
+the place of the named device, so a named device moved out of its ring while
+another gate takes its place still passes
+(``test_named_device_moved_out_for_another_gate_fails``).
+
+In a copy of the project under the fault patch ``ring_segment_deleted``, the
+ring check failed on all seven ring cells (the five ring samples and both
+arrays). A ring block with swapped devices cannot be drawn by the project's
+generators, because a mirror copies one sample and an array has one ring, so
+that case is held only by the written GDS of ``test_swapped_devices_fail``.
+In a second copy, ``ring_nfet`` and its two mirror blocks were built with 3
+and with 1 fingers while the description named 2, and the check failed all
+three cells in both builds.
