@@ -19,14 +19,23 @@ LIMIT = 15.0
 TAP = (0, 0, 1, 1)
 
 
-def write_gds(path, name=NAME, dbu=0.001, **boxes):
-    """Boxes (x0, y0, x1, y1) in um, by layer name."""
+def write_gds(path, name=NAME, dbu=0.001, implants=True, **boxes):
+    """Boxes (x0, y0, x1, y1) in um, by layer name.
+
+    Unless an implant is given or `implants` is false, each tap gets nsdm
+    over its part inside the n-well and psdm over the rest, as a built tap has.
+    """
     layout = db.Layout()
     layout.dbu = dbu
     cell = layout.create_cell(name)
     for layer, shapes in boxes.items():
         for box in shapes:
             cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+    if implants and not {"nsdm", "psdm"} & set(boxes):
+        tap = db.Region(cell.shapes(layout.layer(*LAYERS["tap"])))
+        nwell = db.Region(cell.shapes(layout.layer(*LAYERS["nwell"])))
+        cell.shapes(layout.layer(*LAYERS["nsdm"])).insert(tap & nwell)
+        cell.shapes(layout.layer(*LAYERS["psdm"])).insert(tap - nwell)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
 

@@ -204,7 +204,9 @@ def judge(name, gds, spice):
     # Shape, grid, metal and label of each pin
     for number, pin in enumerate(pins):
         box = pin.bbox()
-        x, y = box.center().x * dbu, box.center().y * dbu
+        # The centre is taken from the edges, because Box.center() truncates
+        # a half unit and would take 0.5 nm off the miss
+        x, y = (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu
         where = f"pin at ({x:.3f}, {y:.3f})"
         if not pin.is_box():
             faults.append(f"{where} is not a rectangle")

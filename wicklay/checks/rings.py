@@ -128,9 +128,13 @@ def alone(rings):
 
 def layers(layout, cell):
     """Each ring type's tap and the metal loops, flat."""
-    found = {layer: region(layout, cell, *tech.LAYERS[layer]) for layer in ("tap", "li1", "met1", "nwell")}
-    for kind, implant in IMPLANTS.items():
-        typed = found["tap"] & region(layout, cell, *tech.LAYERS[implant])
+    found = {layer: region(layout, cell, *tech.LAYERS[layer]) for layer in ("tap", "li1", "met1", "nwell", "poly")}
+    implants = {kind: region(layout, cell, *tech.LAYERS[implant]) for kind, implant in IMPLANTS.items()}
+    # Poly over the tap blocks its implant and cuts the loop
+    bare = found["tap"] - found["poly"]
+    for kind in TYPES:
+        other = "ptap" if kind == "ntap" else "ntap"
+        typed = (bare & implants[kind]) - implants[other]
         found[kind] = typed & found["nwell"] if kind == "ntap" else typed - found["nwell"]
     return found
 
@@ -167,8 +171,12 @@ def in_block(layout, cell, rings):
             if fault:
                 faults.append(f"{label(ring)} in the block: {fault}")
 
-        inner = to_box(ring.inner, dbu)
+        inner, outer = to_box(ring.inner, dbu), to_box(ring.outer, dbu)
         count = sum(1 for box in boxes if box.inside(inner))
+        across = [box for box in boxes if box.overlaps(outer) and not box.inside(inner)]
+        if across:
+            faults.append(f"{label(ring)}: {len(across)} gates lie across the ring, the first at "
+                          f"{um(across[0], dbu)} um")
         if count != wanted:
             centre = inner.center()
             faults.append(f"{label(ring)}: the hole at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um holds "

@@ -136,7 +136,9 @@ def judge(name, gds, distance):
     """PASS when each n-well lies within the distance of an n-tap and p-diffusion of a p-tap.
 
     Every point of a well is judged, not only the diffusion in it, which is
-    stricter than the kit's latch-up rule. Deep n-well is refused.
+    stricter than the kit's latch-up rule. A tap counts only under its own
+    implant (nsdm in a well, psdm outside one), and two wells that meet at a
+    corner are two wells. Deep n-well is refused.
     """
     layout, cell = open_top(gds, name)
     dbu = layout.dbu
@@ -147,14 +149,16 @@ def judge(name, gds, distance):
 
     # Taps and targets, in sub-units
     tap = region(layout, cell, *tech.LAYERS["tap"]).merged().transformed(MAGNIFY)
-    nwell = region(layout, cell, *tech.LAYERS["nwell"]).merged().transformed(MAGNIFY)
+    # Wells that meet only at a corner stay apart, because a point contact
+    # carries no current
+    nwell = region(layout, cell, *tech.LAYERS["nwell"]).merged(True, 0).transformed(MAGNIFY)
     diff = region(layout, cell, *tech.LAYERS["diff"]).merged().transformed(MAGNIFY)
     nsdm = region(layout, cell, *tech.LAYERS["nsdm"]).merged().transformed(MAGNIFY)
     psdm = region(layout, cell, *tech.LAYERS["psdm"]).merged().transformed(MAGNIFY)
 
-    # A tap takes its kind from the well, less any part under the other implant
-    ntap = (tap & nwell) - psdm
-    ptap = (tap - nwell) - nsdm
+    # A tap takes its kind from the well and its own implant
+    ntap = (tap & nwell & nsdm) - psdm
+    ptap = ((tap - nwell) & psdm) - nsdm
     pdiff = diff - nwell
 
     # A well counts only the n-taps inside it; the substrate is one body
