@@ -239,15 +239,18 @@ table below.
    * - taps
      - Every point of each n-well is within the tap distance (15 um) of an
        n-tap inside that well, and every p-diffusion within it of a p-tap.
-       A tap is typed by its well and implant, and a tap across a well edge
-       counts on each side only for its part there. Deep n-well is refused.
+       A tap counts only under its own implant (nsdm in a well, psdm
+       outside), a tap across a well edge counts on each side only for its
+       part there, and two wells that meet at a corner are two wells. Deep
+       n-well is refused.
      - tiles, which are judged between straps by sign-off
    * - rings
      - Each guard ring that a description names is judged at the box where
        its generator places it. The tap, li1 and met1 of the ring, clipped
        to the band between its inner and outer boxes, each form one closed
-       loop that covers the band, and the hole holds exactly the gates that
-       the ring's description guards.
+       loop that covers the band. The tap counts only under its own implant
+       and not under poly. The hole holds exactly the gates that the ring's
+       description guards, and no gate lies across the ring.
      - cells without a ring
 
 The tap check judges the whole n-well, not only the diffusion in it, which
@@ -269,8 +272,8 @@ Gates in a hole are counted and not matched by place, so a named device
 moved out of its ring while another gate takes its place is not seen (a
 listed miss of the tests).
 
-In ``make check`` on commit ``ed3dd72`` every listed cell passed each check
-that judges it. The checks took 3.0 s together.
+In ``make check`` on commit ``196b1db`` every listed cell passed each check
+that judges it, and the checks took 3 s together.
 
 3. Arrays
 =========

@@ -353,7 +353,8 @@ primitives were built. Each is now a case of ``tests/test_pins.py``,
 ``tests/test_taps.py`` or ``tests/test_rings.py``, written before the check
 was mended and run against the checks of commit ``db6a539`` first. They are
 given in the table below, with the cases and the result as of commit
-``ed3dd72``.
+``ed3dd72``, whose CI run on 2 cores (``taskset -c 0,1 .ci/run`` in a fresh
+clone, 578 s, 14.5 core-minutes) passed every stage.
 
 .. list-table::
    :header-rows: 1
@@ -467,3 +468,51 @@ that case is held only by the written GDS of ``test_swapped_devices_fail``.
 In a second copy, ``ring_nfet`` and its two mirror blocks were built with 3
 and with 1 fingers while the description named 2, and the check failed all
 three cells in both builds.
+
+A probe then looked for wrong layouts that the checks of ``ed3dd72`` pass,
+on small GDS files written by its cases in ``tests/test_checks_probe.py``.
+It found the six holes below, and each was mended in commit ``196b1db``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 56 30
+
+   * - no.
+     - check
+     - hole in ``ed3dd72``
+     - case
+   * - 1
+     - pins
+     - The box centre was truncated to a whole nm before the 1 nm slack,
+       so a centre 1.5 nm off its track passed.
+     - ``test_pin_centre_half_a_unit_off`` (1.5 nm fails, 0.5 nm passes)
+   * - 2
+     - taps
+     - Wells were merged with touching corners joined, so an untapped
+       well that met a tapped one at a corner borrowed its tap.
+     - ``test_well_meeting_another_at_a_corner_fails``
+   * - 3
+     - taps
+     - A tap under neither nsdm nor psdm was credited by its well alone.
+     - ``test_tap_without_implant_fails``
+   * - 4
+     - rings
+     - Poly across the ring's tap, which blocks the implant and cuts the
+       loop, passed.
+     - ``test_poly_across_the_ring_tap_fails``
+   * - 5
+     - rings
+     - A p-tap ring partly under nsdm as well as psdm passed.
+     - ``test_ptap_ring_under_both_implants_fails``
+   * - 6
+     - rings
+     - A second gate lying across the inner edge of the ring was in
+       neither the hole nor outside it, and passed.
+     - ``test_gate_across_the_inner_edge_fails``
+
+The cases of the tap check now give each tap its implant unless a case
+draws its own, as the generators do. The probe also tried met2 of a rotated
+subcell under a pin, a label on a pin's edge, a pin drawn as a path, a tap
+in a rotated and magnified subcell and a narrowed ring band, and the checks
+judged each of them right. Labels are matched to ports with their case, and
+taps and rings without contacts are left to drc and lvs.
