@@ -150,25 +150,25 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``c4826ea``, on 2 cores, with an empty HOME and the locked
+clone of commit ``ea349d8``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  12
-build    ``make all``                                            7
-test     ``make test`` (550 passed, 2 listed misses)             172
-check    ``make check``                                          6
-signoff  ``signoff run signoff/sram.toml``                       508
-total    wall time                                               705
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  8
+build    ``make all``                                            4
+test     ``make test`` (705 passed, 3 listed misses)             131
+check    ``make check``                                          2
+signoff  ``signoff run signoff/sram.toml``                       488
+total    wall time                                               633
 =======  ======================================================  ========
 
-The run took 17.6 core-minutes of processor time (17.1 user and 0.5 system),
-of the 90 core-minutes. In the sign-off stage the testbenches took 307 s,
+The run took 15.7 core-minutes of processor time (15.3 user and 0.4 system),
+of the 90 core-minutes. In the sign-off stage the testbenches took 278 s,
 the pattern testbenches at five corners each among them, and the eight
-planted faults 200 s, of which the held word line reruns the pattern at five
-corners. Drc, lvs and pex of the 18 listed cells took 12 s each. The test
+planted faults 209 s, of which the held word line reruns the pattern at five
+corners. Drc, lvs and pex of the 18 listed cells took 11, 10 and 10 s. The test
 stage holds two schematic runs of the pattern at tt, the held word line and
 the word line opened again during a read.
 
@@ -464,7 +464,10 @@ In a copy of the project under the fault patch ``ring_segment_deleted``, the
 ring check failed on all seven ring cells (the five ring samples and both
 arrays). A ring block with swapped devices cannot be drawn by the project's
 generators, because a mirror copies one sample and an array has one ring, so
-that case is held only by the written GDS of ``test_swapped_devices_fail``.
+that case is held by the written GDS of ``test_swapped_devices_fail``. In a
+copy whose GDS of ``ring_nfet`` and ``ring_pfet`` were swapped, each cell
+holding the other's ring and device under its own name, the check failed
+both cells.
 In a second copy, ``ring_nfet`` and its two mirror blocks were built with 3
 and with 1 fingers while the description named 2, and the check failed all
 three cells in both builds.
