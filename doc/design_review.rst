@@ -473,8 +473,9 @@ and with 1 fingers while the description named 2, and the check failed all
 three cells in both builds.
 
 A probe then looked for wrong layouts that the checks of ``ed3dd72`` pass,
-on small GDS files written by its cases in ``tests/test_checks_probe.py``.
-It found the six holes below, and each was mended in commit ``196b1db``.
+on small GDS files written by its cases. It found the six holes below, and
+each was mended in commit ``196b1db``. The cases now stand in the test file
+of their check.
 
 .. list-table::
    :header-rows: 1

@@ -120,6 +120,14 @@ def test_one_grid_step_off_fails(block, x, y):
     fails_with(block, "off a track")
 
 
+@pytest.mark.parametrize("right, verdict", [(0.303, "FAIL"), (0.301, "PASS")])
+def test_pin_centre_half_a_unit_off(block, right, verdict):
+    # Centres 0.2315 and 0.2305 um: 1.5 nm past the track and 0.5 nm off it
+    pin = (MET2_PIN, 0.160, 0.62, right, 0.76)
+    write_gds(block.gds, [pin], [label("A", 0.23, 0.69)])
+    assert only_line(block).startswith(f"{verdict} pins {NAME}")
+
+
 def test_met1_pin_fails(block):
     write_gds(block.gds, [pin_at(0.23, 0.69, MET1_PIN)])
     fails_with(block, "not on met2")

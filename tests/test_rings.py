@@ -466,6 +466,23 @@ def test_tap_under_the_wrong_implant_fails(block, kind, wrong):
     single(block, shapes, gate(*CENTRE))
     assert f"{kind} ring of guarded in the block: the tap is 0 pieces" in line_of(block, "guarded")
 
+def test_poly_across_the_ring_tap_fails(block):
+    crossing = {"poly": [(3.0, 1.9, 3.9, 2.05)]}
+    single(block, loop(*OUTER), crossing, gate(*CENTRE))
+    assert line_of(block, "guarded").startswith("FAIL rings guarded")
+
+
+def test_ptap_ring_under_both_implants_fails(block):
+    counter = {"nsdm": [(3.05, 1.5, 3.81, 2.5)]}
+    single(block, loop(*OUTER), counter, gate(*CENTRE))
+    assert line_of(block, "guarded").startswith("FAIL rings guarded")
+
+
+def test_gate_across_the_inner_edge_fails(block):
+    straddling = bare_gate(0.4, 2.8, 0.6, 3.2)
+    single(block, loop(*OUTER), straddling, gate(*CENTRE))
+    assert line_of(block, "guarded").startswith("FAIL rings guarded")
+
 # ---------------------------------------------------------------------------
 # Descriptions and views
 # ---------------------------------------------------------------------------

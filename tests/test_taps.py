@@ -345,6 +345,20 @@ def test_ring_tap_reads_exactly(block):
     write_gds(block.gds, tap=ring, diff=[(-0.1, -0.1, 0.1, 0.1)])
     assert "p-diffusion within 5.000 um of a p-tap" in only_line(block)
 
+def test_well_meeting_another_at_a_corner_fails(block):
+    write_gds(block.gds, tap=[TAP], nsdm=[(-0.13, -0.13, 1.13, 1.13)],
+              nwell=[(-0.2, -0.2, 1.2, 1.2), (1.2, 1.2, 3.0, 3.0)])
+    line = only_line(block)
+    assert line.startswith(f"FAIL taps {NAME}"), line
+    assert "holds no n-tap" in line
+
+
+def test_tap_without_implant_fails(block):
+    write_gds(block.gds, implants=False, tap=[TAP], nwell=[(-0.2, -0.2, 3.0, 1.2)])
+    line = only_line(block)
+    assert line.startswith(f"FAIL taps {NAME}"), line
+    assert "holds no n-tap" in line
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------

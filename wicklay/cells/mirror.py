@@ -19,16 +19,22 @@ def read(entry):
     allow(entry, KEYS, where)
     require(entry, ["sample", "axis", "tap_distance"], where)
     tap_distance(entry, where)
-    if not isinstance(entry["sample"], str):
-        raise DescriptionError(f"{where}.sample: must name a cell")
-    if entry["axis"] not in AXES:
-        raise DescriptionError(f"{where}.axis: {entry['axis']!r} is not one of {', '.join(AXES)}")
+    sample, axis = sample_and_axis(entry, where)
     common = entry.get("common", [])
     if not isinstance(common, list) or not all(isinstance(net, str) for net in common):
         raise DescriptionError(f"{where}.common: must list net names")
-    if entry["axis"] == "x" and common:
+    if axis == "x" and common:
         raise DescriptionError(f"{where}.common: every bus runs across the cell, so in x all nets are common")
-    return entry["sample"], entry["axis"], common
+    return sample, axis, common
+
+
+def sample_and_axis(entry, where):
+    sample, axis = entry.get("sample"), entry.get("axis")
+    if not isinstance(sample, str):
+        raise DescriptionError(f"{where}.sample: must name a cell")
+    if axis not in AXES:
+        raise DescriptionError(f"{where}.axis: {axis!r} is not one of {', '.join(AXES)}")
+    return sample, axis
 
 
 def name(net, copy, axis, common):
@@ -78,13 +84,9 @@ def built(entry, root, seen=()):
     if kind != "mirror":
         return None, []
 
-    # Sample and axis are checked here before read(), so that a bad one is
-    # named even in a description that lacks other keys
-    sample, axis = entry.get("sample"), entry.get("axis")
-    if not isinstance(sample, str):
-        raise DescriptionError(f"{where}: 'sample' must name the mirrored cell")
-    if axis not in AXES:
-        raise DescriptionError(f"{where}.axis: {axis!r} is not one of {', '.join(AXES)}")
+    # Only the sample and axis are read, so that the rings of a description
+    # that lacks its other keys are still placed
+    sample, axis = sample_and_axis(entry, where)
     if sample == where or sample in seen:
         raise DescriptionError(f"{where}: the samples loop back to {sample}")
     size, rings = built(description.load(root / "cells" / f"{sample}.yaml"), root, (*seen, where))
