@@ -20,9 +20,13 @@ SPICE := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(TYPED:%=$(BUILD)/spice/%.spice
 ARRAYS  := $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *array' cells/*.yaml))
 VERILOG := $(ARRAYS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all gds spice lef verilog benches test check check-rings signoff figures clean
+# Descriptions of a user's own folder, with typed netlists
+EXAMPLES := $(patsubst examples/cells/%.yaml,%,$(wildcard examples/cells/*.yaml))
+EXAMPLE  := $(PYTHON) -m wicklay --root examples --out $(BUILD)/example
 
-all: gds lef spice verilog
+.PHONY: all gds spice lef verilog example benches test check check-rings signoff figures clean
+
+all: gds lef spice verilog example
 
 include mk/xschem.mk
 
@@ -51,6 +55,17 @@ $(TYPED:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: $(SOURCES) $(CELLS)
 	$(PYTHON) -m wicklay netlist $*
 
 # ---------------------------------------------------------------------------
+# Examples
+# ---------------------------------------------------------------------------
+
+example: $(BUILD)/example/.built
+
+$(BUILD)/example/.built: $(SOURCES) $(wildcard examples/cells/*.yaml)
+	$(EXAMPLE) build --all
+	$(EXAMPLE) netlist $(EXAMPLES)
+	@touch $@
+
+# ---------------------------------------------------------------------------
 # Behavioural models
 # ---------------------------------------------------------------------------
 
@@ -74,8 +89,9 @@ benches:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: gds spice
+check: gds spice example
 	$(PYTHON) -m wicklay check
+	$(EXAMPLE) check pins taps rings
 
 check-rings: gds
 	$(PYTHON) -m wicklay check rings

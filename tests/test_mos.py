@@ -75,15 +75,18 @@ def test_fingers_set_gates_and_columns(fingers):
 # Contact rows
 # ---------------------------------------------------------------------------
 
-# Rows fit when w >= 2 x licon.5a + licon.1 + (rows - 1) x (licon.1 + licon.2)
+# Rows fit when w >= 2 x licon.5c + licon.1 + (rows - 1) x (licon.1 + licon.2).
+# Beside a gate a contact overlaps its diffusion by only licon.11 in x, so it
+# needs licon.5c in y; at w 0.60 um two rows with licon.5a failed licon.5c in
+# Magic and li.3 to the gate contact in KLayout.
 
 @pytest.mark.parametrize("w, rows", [
     (0.42, 1),
-    (0.585, 1),
-    (0.59, 2),
-    (0.60, 2),
-    (1.27, 4),
-    (1.28, 4),
+    (0.625, 1),
+    (0.63, 2),
+    (0.65, 2),
+    (1.305, 3),
+    (1.31, 4),
 ])
 def test_contact_rows_fill_diffusion(w, rows):
     canvas, shape = draw(w=w)

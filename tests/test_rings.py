@@ -14,6 +14,7 @@ import yaml
 
 from wicklay import description, generators
 from wicklay.canvas import Canvas
+from wicklay.description import DescriptionError
 from wicklay.checks import rings
 from wicklay.cells import array, mirror
 from wicklay.checks.pins import open_top
@@ -208,12 +209,20 @@ def test_built_box_off_the_pitch_widens(inner, outer):
     assert made.inner == (0.5, 0.5, round(outer[0] - 0.5, 6), round(outer[1] - 0.5, 6))
 
 
-def test_built_box_follows_a_larger_device():
-    entry = sized([1.0, 1.0])
+# The device of 1 finger at l 0.2 um is 0.98 x 1.59 um, the least inner box
+# that a description may give; its tracks need more
+
+def test_built_box_follows_the_device_tracks():
+    entry = sized([0.98, 1.59])
     plan = ring.arranged(entry, Canvas("trial"))
     assert plan.width > 2.3 and plan.height > 2.3
     _, (made,) = ring.built(entry)
     assert made.outer == (0.0, 0.0, plan.width, plan.height)
+
+
+def test_inner_box_below_the_device_is_refused():
+    with pytest.raises(DescriptionError, match=r"sized\.ring\.inner: 0\.98 x 1\.585 um is smaller than its device"):
+        ring.arranged(sized([0.98, 1.585]), Canvas("trial"))
 
 
 @pytest.mark.parametrize("axis, outer, inner", [

@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 from wicklay import description
-from wicklay.cells import array, mirror, quad
 from wicklay.checks import outline, pins, rings, taps
 from wicklay.description import DescriptionError
-from wicklay.generators import generate, ports
+from wicklay.generators import generate, typed
 from wicklay.views import lef, verilog
 
 ROOT = Path.cwd()
@@ -38,18 +37,16 @@ def build(name, root, out):
 
 
 def netlist(name, root, out):
-    entry = description.load(root / "cells" / f"{name}.yaml")
-    if entry["generator"] == "quad":
-        text = quad.netlist(entry)
-    elif entry["generator"] == "array":
-        text = array.netlist(entry, root)
-    elif entry["generator"] == "mirror":
-        text = mirror.netlist(entry, ports(mirror.read(entry)[0], root))
-    else:
-        raise DescriptionError(f"{name}: its schematic is hand-drawn in xschem, not typed")
-    folder = out / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.spice").write_text(text)
+    """Type one cell's netlist. A cell with a hand-drawn schematic keeps the
+    netlist that xschem writes, so it is refused here."""
+    drawn = root / "xschem" / f"{name}.sch"
+    if drawn.is_file():
+        raise DescriptionError(f"{name}: its schematic is hand-drawn in {drawn}, so xschem netlists it (make spice)")
+    path = out / "spice" / f"{name}.spice"
+    path.unlink(missing_ok=True)
+    text = typed(name, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def behaviour(name, root, out):

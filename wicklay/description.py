@@ -61,7 +61,7 @@ def device(entry, where, kind=None, extra=()):
     require(entry, ["type", "w", "l"], where)
     allow(entry, ["type", "w", "l", *extra], where)
     if entry["type"] not in tech.DEVICES:
-        raise DescriptionError(f"{where}: unknown device type {entry['type']!r} (known: {', '.join(tech.DEVICES)})")
+        raise DescriptionError(f"{where}.type: unknown device type {entry['type']!r} (known: {', '.join(tech.DEVICES)})")
     if kind and entry["type"] != kind:
         raise DescriptionError(f"{where}: must be a {kind}, found {entry['type']}")
     return {

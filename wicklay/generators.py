@@ -23,6 +23,18 @@ DRAW = {
 # Port order of the blocks that a typed netlist instantiates
 PORTS = {"mos": mos.ports, "pair": pair.ports, "strap": strap.ports, "ring": ring.ports}
 
+# Each takes (entry, root) and returns the text of a typed netlist. The
+# bitcell and its strap tile have none: their schematics are drawn in xschem.
+NETLIST = {
+    "quad":   lambda entry, root: quad.netlist(entry),
+    "array":  array.netlist,
+    "mirror": lambda entry, root: mirror.netlist(entry, ports(mirror.read(entry)[0], root)),
+    "mos":    lambda entry, root: mos.netlist(entry),
+    "pair":   lambda entry, root: pair.netlist(entry),
+    "strap":  lambda entry, root: strap.netlist(entry),
+    "ring":   lambda entry, root: ring.netlist(entry),
+}
+
 
 def generate(name, root, layout=None):
     entry = description.load(root / "cells" / f"{name}.yaml")
@@ -37,3 +49,13 @@ def ports(name, root):
     if entry["generator"] not in PORTS:
         raise DescriptionError(f"{name}: a {entry['generator']} cell has no typed port order")
     return PORTS[entry["generator"]](entry)
+
+
+def typed(name, root):
+    """The typed netlist of a cell. The cell is drawn first, so that a
+    description that the layout refuses gets no netlist either."""
+    entry, _ = generate(name, root)
+    if entry["generator"] not in NETLIST:
+        raise DescriptionError(f"{name}: a {entry['generator']} cell has no typed netlist; "
+                               f"draw its schematic in xschem/{name}.sch")
+    return NETLIST[entry["generator"]](entry, root)

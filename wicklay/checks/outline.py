@@ -102,6 +102,9 @@ def judge(name, gds, lef, limit=None):
 
 def run(root, out, limits="signoff/sram.limits.toml"):
     """One line a row cell. A missing view or specification fails."""
+    if not (root / limits).is_file():
+        return [f"FAIL outline: {root / limits} is missing, and the outline check needs it for the "
+                "specification's area rows; name the other checks (pins taps rings) to judge a folder without one"]
     try:
         bounds = area_limits(root / limits)
     except ValueError as error:

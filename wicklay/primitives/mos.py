@@ -8,6 +8,7 @@ from wicklay.canvas import Canvas
 from wicklay.description import DescriptionError, allow, device, require, tap_distance, whole
 from wicklay.primitives import route
 from wicklay.tech import sky130 as tech
+from wicklay.views import spice
 
 KEYS = ["type", "w", "l", "fingers", "gate_contact", "mirror", "tap"]
 GATE_CONTACTS = ("top", "bottom", "none")
@@ -15,6 +16,7 @@ GATE_CONTACTS = ("top", "bottom", "none")
 CONTACT = tech.rule("licon.1")
 GATE_SPACE = tech.rule("licon.11")
 ENCLOSURE = tech.rule("licon.5a")
+ROW_ENCLOSURE = tech.rule("licon.5c")
 CONTACT_PITCH = tech.rule("licon.1") + tech.rule("licon.2")
 
 
@@ -52,8 +54,13 @@ def read(entry, where="mos"):
 
 
 def contact_rows(bottom, top):
-    """Contact centres that fit in a diffusion strip from bottom to top."""
-    return route.centred(bottom + ENCLOSURE, top - ENCLOSURE, CONTACT_PITCH)
+    """Contact centres that fit in a diffusion strip from bottom to top.
+
+    Beside a gate a contact overlaps its diffusion by licon.11 alone in x,
+    so it keeps licon.5c from the diffusion's ends in y. The rows also then
+    end far enough down for li.3 to a gate contact above.
+    """
+    return route.centred(bottom + ROW_ENCLOSURE, top - ROW_ENCLOSURE, CONTACT_PITCH)
 
 
 def length(size):
@@ -196,7 +203,13 @@ def edges(canvas, shapes, width):
 
 
 def ports(entry):
-    return ["D", "G", "S", "B"] if entry.get("device", {}).get("tap") else ["D", "G", "S"]
+    return ["D", "G", "S", "B"]
+
+
+def netlist(entry):
+    """The sample's schematic, typed from its description."""
+    size = read(entry["device"], f"{entry['cell']}.device")
+    return spice.subckt(entry, "wicklay.primitives.mos", ports(entry), spice.fingers("M1", "D", "G", "S", "B", size))
 
 
 def cell(entry, root=None, layout=None):
@@ -210,6 +223,8 @@ def cell(entry, root=None, layout=None):
     size = read(entry["device"], f"{where}.device")
     if size["gate_contact"] == "none":
         raise DescriptionError(f"{where}.device: a sample needs its gate contact to reach a pin")
+    if not size["tap"]:
+        raise DescriptionError(f"{where}.device.tap: a block holds its own body tap, so a sample needs tap: true")
     upright = {**entry["device"], "gate_contact": "top"}
 
     canvas = Canvas(entry["cell"], layout)

@@ -6,6 +6,7 @@ from wicklay.canvas import Canvas
 from wicklay.description import DescriptionError, allow, require, tap_distance
 from wicklay.primitives import mos, route
 from wicklay.tech import sky130 as tech
+from wicklay.views import spice
 
 KEYS = mos.KEYS + ["shared"]
 SHARED = ("source", "drain")
@@ -85,8 +86,18 @@ def draw(canvas, entry, x=0.0, y=0.0, where="pair"):
 
 def ports(entry):
     common, other_a, other_b = names(entry.get("device", {}).get("shared", "source"))
-    body = ["B"] if entry.get("device", {}).get("tap") else []
-    return [other_a, "GA", other_b, "GB", common] + body
+    return [other_a, "GA", other_b, "GB", common, "B"]
+
+
+def netlist(entry):
+    """The sample's schematic: every finger of A, then of B, drain first."""
+    size = read(entry["device"], f"{entry['cell']}.device")
+    common, other_a, other_b = names(size["shared"])
+    lines = []
+    for device, other, gate in (("MA", other_a, "GA"), ("MB", other_b, "GB")):
+        drain, source = (common, other) if size["shared"] == "drain" else (other, common)
+        lines += spice.fingers(device, drain, gate, source, "B", size)
+    return spice.subckt(entry, "wicklay.primitives.pair", ports(entry), lines)
 
 
 def cell(entry, root=None, layout=None):
@@ -95,6 +106,8 @@ def cell(entry, root=None, layout=None):
     require(entry, ["device", "tap_distance"], where)
     tap_distance(entry, where)
     size = read(entry["device"], f"{where}.device")
+    if not size["tap"]:
+        raise DescriptionError(f"{where}.device.tap: a block holds its own body tap, so a sample needs tap: true")
 
     canvas = Canvas(entry["cell"], layout)
     holder = {}

@@ -8,6 +8,7 @@ from wicklay.canvas import Canvas
 from wicklay.description import DescriptionError, allow, length, require, tap_distance
 from wicklay.primitives import mos, route, strap
 from wicklay.tech import sky130 as tech
+from wicklay.views import spice
 
 KEYS = ["type", "inner", "width", "contact_pitch"]
 TYPES = strap.TYPES
@@ -133,6 +134,25 @@ def ports(entry):
     return ["D", "G", "S", "B"]
 
 
+def netlist(entry):
+    """The sample's schematic: the guarded device, with the ring as its body."""
+    size = mos.read(entry["device"], f"{entry['cell']}.device")
+    return spice.subckt(entry, "wicklay.primitives.ring", ports(entry), spice.fingers("M1", "D", "G", "S", "B", size))
+
+
+def fits(size, device, where):
+    """The described inner box must hold the device's own shapes, implant
+    and gate contact included; it grows past that only for tracks and pitch."""
+    trial = Canvas("trial")
+    mos.draw(trial, device, 0.0, 0.0, f"{where}.device")
+    left, bottom, right, top = route.extent(trial)
+    need = (tech.snap(right - left), tech.snap(top - bottom))
+    width, height = size["inner"]
+    if width < need[0] - 1e-9 or height < need[1] - 1e-9:
+        raise DescriptionError(f"{where}.ring.inner: {width:g} x {height:g} um is smaller than its device, "
+                               f"{need[0]:g} x {need[1]:g} um")
+
+
 def arranged(entry, canvas):
     """The device drawn into the canvas where its terminals reach their tracks."""
     where = entry.get("cell", "ring")
@@ -148,6 +168,7 @@ def arranged(entry, canvas):
         raise DescriptionError(f"{where}.device: the ring is the body tap, so the device has none")
     if device["gate_contact"] != "top":
         raise DescriptionError(f"{where}.device: the gate contact of a guarded device is on top")
+    fits(size, entry["device"], where)
     width = size["width"]
     clear = tech.rule("m1.2") + route.VIA_REACH
     frame = route.Frame(shapes=tech.snap(width + tech.rule("difftap.3") + tech.rule("nsd.5a")),

@@ -8,6 +8,7 @@ from wicklay.canvas import Canvas
 from wicklay.description import DescriptionError, allow, length, require, tap_distance
 from wicklay.primitives import mos, route
 from wicklay.tech import sky130 as tech
+from wicklay.views import spice
 
 KEYS = ["type", "length", "contact_pitch"]
 TYPES = {"ptap": {"implant": "psdm", "device": "nfet"},
@@ -97,6 +98,17 @@ NETS = {"ptap": ("VSS", "VDD"), "ntap": ("VDD", "VSS")}
 
 def ports(entry):
     return ["VDD", "VSS"]
+
+
+def netlist(entry):
+    """The sample's schematic: the decap's fingers, source, drain and body
+    on the strap's supply and gate on the other."""
+    where = entry["cell"]
+    size = read(entry["strap"], f"{where}.strap")
+    decap = mos.read(entry["decap"], f"{where}.decap")
+    supply, gate = NETS[size["type"]]
+    return spice.subckt(entry, "wicklay.primitives.strap", ports(entry),
+                        spice.fingers("DECAP", supply, gate, supply, supply, decap))
 
 
 def cell(entry, root=None, layout=None):

@@ -27,10 +27,11 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `array_8x8`, `array_8x16` | block, words by bits in a p-tap ring | typed out by the tiler |
 | `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
+| `example_pfet`, `example_nfet`, `example_pair`, `example_strap`, `example_ring`, `example_ring_x` in `examples/cells/` | block, primitive of a user's folder | typed out by its generator |
 
 An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDD and VSS on the top edge.
 
-`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.4.
+`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.4.
 
 The built views are written under `build/`, which is never committed.
 
@@ -38,10 +39,42 @@ The built views are written under `build/`, which is never committed.
 | --------- | -------------- | -------------------------- |
 | layout    | `build/gds/`   | every cell in `cells/`     |
 | abstract  | `build/lef/`   | every tile and array       |
-| netlist   | `build/spice/` | every schematic            |
+| netlist   | `build/spice/` | every schematic, and every other cell whose generator types one |
 | behaviour | `build/verilog/` | every array, from its description alone |
 
-## 2. Tools
+## 2. Your own cell
+
+A cell of one's own is described in a folder of one's own, under `cells/`, with the file named after the cell. The example below is a pfet of two fingers with its n-well tap, in `mycells/cells/my_pfet.yaml`.
+
+```
+cell:         my_pfet
+generator:    mos
+tap_distance: 15
+
+device: {type: pfet, w: 0.84, l: 0.18, fingers: 2, tap: true}
+```
+
+The generators `mos`, `pair`, `strap` and `ring` draw a primitive as a block with its own taps and its pins on the met2 grid, and `mirror` places a cell beside its mirror image. Their keys are those of the descriptions in `examples/cells/`, which hold one cell of each. Every view is written under `--out`, by default `build/` in the folder.
+
+```
+python -m wicklay --root mycells build my_pfet my_ring
+python -m wicklay --root mycells netlist my_pfet my_ring
+python -m wicklay --root mycells check pins taps rings
+```
+
+`build` prints the outline of each cell (`built my_pfet: 2.760 x 2.760 um`) and writes its GDS. `netlist` prints `typed my_pfet` and writes a SPICE subcircuit typed out from the description, with one instance of the kit's device for each finger, as Magic extracts it (`XM1_0 D G S B sky130_fd_pr__pfet_01v8 w=0.84 l=0.18`), and the ports that the pins carry. A cell that has a hand-drawn schematic in `xschem/` keeps the netlist that xschem writes, so `netlist` refuses it. The check prints one PASS, SKIP or FAIL line for each cell and check, and exits 1 on any FAIL.
+
+```
+PASS pins my_pfet: 4 met2 pin shapes on the 0.46 um grid, one label on each, 4 ports pinned
+PASS taps my_pfet: n-well within 2.104 um of an n-tap, no p-diffusion (limit 15 um)
+SKIP rings my_pfet: no guard ring named
+```
+
+A bare `check` also runs the outline check of the tiles, which needs the specification's area rows in `signoff/sram.limits.toml`, so in a folder without that file it fails with one line that names the file. A description that cannot be drawn is refused by every command with one `error:` line that names the key (`my_pfet.device.w: 0.415 um is below the least of 0.42 um`), exit 2 and no file written.
+
+`make example` builds the cells of `examples/` into `build/example/`, and `signoff run` judges them with the listed cells (drc, lvs with device sizes against the typed netlists, and pex).
+
+## 3. Tools
 
 The library runs on Python 3.11 with the packages below, pinned in `pyproject.toml`. Every pin is served by PyPI as named. matplotlib is needed only for the datasheet figures (the `plot` extra).
 
@@ -68,7 +101,7 @@ The netlists, extraction and sign-off use the tools below, which must be on `PAT
 
 The sign-off command `signoff` is needed by the project but is not shipped with it.
 
-## 3. Build and test
+## 4. Build and test
 
 Every view is set up and built from the repository root with one command.
 
@@ -82,7 +115,7 @@ The tests are run with the following command.
 make test
 ```
 
-## 4. Testbenches
+## 5. Testbenches
 
 The testbenches are plain ngspice decks in `benches/`. `signoff` runs them on the extracted cells at every corner of the specification, and the post script `python -m wicklay.measure` turns the tables that a deck writes into figures. They are listed in the table below.
 
@@ -101,6 +134,6 @@ The datasheet is `doc/datasheet.rst`. Its figures are drawn by `make figures` fr
 
 The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`.
 
-## 5. Sign-off
+## 6. Sign-off
 
 Sign-off is the run of `signoff run signoff/sram.toml` on the built views. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are still open are listed in `signoff/pending`, and a run that fails only on those ends with `SIGNOFF OPEN`.
