@@ -160,6 +160,15 @@ every pin on the grid, and its buses join those of the sample where the two
 abut in x. A sample whose gate contact is at the bottom is the same cell
 mirrored in y.
 
+A sample holds its own body tap, so a description whose device has
+``tap: false`` is refused. Diffusion contacts keep 0.06 um (licon.5c) from
+the ends of their diffusion along the gate, because beside a gate a contact
+overlaps its diffusion by only 0.055 um (licon.11) in the other direction.
+A ring's ``inner`` box is the least that the description allows, and it must
+hold the guarded device with its implant, poly end caps and gate contact
+(1.36 x 1.59 um for an nfet of two fingers of 1.00/0.15 um). The generator
+widens it past that for the tracks and to keep the outline on the pitch.
+
 The guard ring's outer edge is the cell's outline. Two rings abutted side by
 side therefore share one side, and their merged tap is one polygon with two
 holes. The ring is at least 0.36 um wide, so that the contact rows of two
@@ -199,7 +208,70 @@ mirror image in y. In ``ring_nfet_y`` the two rings share their seam, so the
 ring's net B is common and the pins of the two devices are D0 G0 S0 and
 D1 G1 S1.
 
-2.3 Planted fault
+A mirror places a primitive sample (mos, pair, strap or ring). In y its
+``common`` list must be exactly ``[B]``, because the two bodies meet in the
+substrate, the well or the shared ring side and no other net meets at the
+seam. A strap is mirrored in x only, because the supplies of a strap and of
+its image in y would meet only through the well or the substrate. The
+generator refuses any other description.
+
+2.3 Typed netlists and examples
+-------------------------------
+
+``python -m wicklay netlist CELL`` types the schematic netlist of every cell
+that has no hand-drawn schematic in ``xschem/``, from the same description
+as its layout. The cell is drawn first, so a description that the layout
+refuses gets no netlist. Each finger is one instance of the kit's device
+with its width and length in um, as Magic extracts it, and the ports are the
+nets that the pins carry. The nets of each generator are given in the table
+below.
+
+=========  ===============================  ==============================
+generator  ports                            devices, drain gate source body
+=========  ===============================  ==============================
+mos        D G S B                          D G S B
+pair       DA GA DB GB S B (shared source)  DA GA S B and DB GB S B
+           SA GA SB GB D B (shared drain)   D GA SA B and D GB SB B
+strap      VDD VSS                          decap on the strap's supply,
+                                            gate on the other supply
+ring       D G S B                          D G S B, the ring as body
+mirror     the sample's, per copy           two instances of the sample
+=========  ===============================  ==============================
+
+A typed netlist of each hand-drawn sample agrees with its xschem schematic
+in port order, finger count and device sizes (``tests/test_netlists.py``).
+The examples in ``examples/cells/`` are described as a user would describe
+a folder of one's own, with sizes that differ from the samples, and are
+listed in the table below. Sizes are the outlines in um.
+
+==============  ===========  ===============================  ===================
+cell            size (um)    devices                          pins
+==============  ===========  ===============================  ===================
+example_pfet    2.76 x 2.76  pfet 2 x 0.84/0.18, n-well tap   D G S B
+example_nfet    3.22 x 2.30  nfet 3 x 0.65/0.25, gate         D G S B
+                             contact below, drain first
+example_pair    4.60 x 3.22  two nfets 3 x 0.60/0.18 sharing  SA GA SB GB D B
+                             the drain, body tap
+example_strap   3.22 x 3.22  n-tap strap 2.30 um, contact     VDD VSS
+                             pitch 0.50 um, decap pfet
+                             3 x 0.60/0.30
+example_ring    3.68 x 4.14  pfet 3 x 0.75/0.20 in an n-tap   D G S B
+                             ring 0.40 um wide
+example_ring_x  7.36 x 4.14  example_ring beside its mirror   D G S B
+                             image in x
+==============  ===========  ===============================  ===================
+
+``make example`` builds them into ``build/example/`` and ``make check`` runs
+the pin, tap and ring checks on them. In ``signoff run signoff/sram.toml`` on
+commit ``cc85103`` all six passed drc, lvs against their typed netlists and
+pex. Before the repair that this commit holds, a run of the same command
+failed drc on ``example_pair`` and ``example_strap`` (licon.5c in Magic, and
+li.3 in KLayout between a contact column and the gate contact above it),
+because at 0.60 um two contact rows kept only 0.045 um from the diffusion's
+ends. No listed cell changed with the repair (an XOR of the 18 listed GDS
+against a build made before it is empty on every layer).
+
+2.4 Planted fault
 -----------------
 
 The fault ``ring_segment_deleted`` deletes the right side of every ring, with
@@ -212,7 +284,7 @@ deleted sides face each other across the seam. The own ring-closure check
 (``make check-rings``) fails on all five ring cells.
 
 
-2.4 Own checks
+2.5 Own checks
 --------------
 
 Extraction and LVS cannot see an off-grid pin, an untapped well or a guard

@@ -520,3 +520,75 @@ subcell under a pin, a label on a pin's edge, a pin drawn as a path, a tap
 in a rotated and magnified subcell and a narrowed ring band, and the checks
 judged each of them right. Labels are matched to ports with their case, and
 taps and rings without contacts are left to drc and lvs.
+
+
+6. A user's own folder
+======================
+
+The library was tried as a new user would try it, on a folder holding a
+described pfet (``generator: mos``) and a described guard ring
+(``generator: ring``). Both GDS were built, but ``netlist`` refused both
+cells because only the listed cells had a schematic, and ``check`` failed its
+outline check because the folder had no limits file. Both are repaired in
+commit ``cc85103``. The cases of the table below were written for the repair
+and stand in ``tests/test_netlists.py`` with their descriptions in
+``tests/cases/user/`` and ``tests/cases/refused/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - no.
+     - case
+     - result
+     - status
+   * - 1
+     - ``netlist`` on a described pfet, pair, strap and ring
+     - One subcircuit each, typed from the description, with one instance
+       of the kit's device for each finger and the pins' nets as ports.
+     - mended
+   * - 2
+     - ``check pins taps rings`` on the user's folder
+     - One line for each cell and check. A bare ``check`` fails with one
+       line that names the missing limits file.
+     - mended
+   * - 3
+     - A sample whose device has ``tap: false``
+     - Drawn with no body tap, so the tap check failed it only after the
+       build. It is now refused by the description.
+     - mended
+   * - 4
+     - A ring whose ``inner`` box is smaller than its device
+     - Drawn with the ring over the device's implant. It is now refused,
+       with the least box in the error.
+     - mended
+   * - 5
+     - A cell refused in a run that names several cells
+     - The run stopped at the refused cell. The others are now built and
+       the run exits 2.
+     - mended
+
+The six examples of ``examples/cells/`` were then put through
+``signoff run signoff/sram.toml``, and ``example_pair`` and ``example_strap``
+failed drc (licon.5c in Magic, li.3 in KLayout). At a width of 0.60 um the
+generator's two contact rows kept only 0.045 um from the ends of their
+diffusion. The rows now keep 0.06 um, the case of ``tests/test_mos.py`` was
+rewritten to that rule, and the listed GDS did not change. This was a fault
+of the generator that none of the listed cells had reached.
+
+A probe then built 25 written descriptions of mos, pair, strap, ring and
+mirror cells and about a thousand random ones within the description's
+ranges. Its report gives drc, lvs against the typed netlist and the own
+checks as passing on each, except on the mirrors in y. A mirror in y whose ``common`` list was
+other than ``[B]`` failed lvs, because only the bodies meet at the seam, and
+a strap mirrored in y joined its supplies through the well alone. The own pin
+check passed a mirror in y with common ``[B, G]``, whose second copy's gate
+bus was open. The generator now refuses both descriptions
+(``refused_mirror_body``, ``refused_mirror_gate``, ``refused_mirror_strap``,
+``refused_mirror_twice``), and ``user_ring_y`` is the mirror in y that it
+accepts.
+
+Two weaknesses stay. The error for a one-finger pair does not state the
+least gate length that it would accept. The pin and tap checks print SKIP
+for a tile, which is judged where it is placed in a block and not alone, so
+a user's folder of tiles alone gets no pin or tap judgement.

@@ -11,7 +11,7 @@ from support import labels, mos_devices, open_gds, pin_order
 from wicklay.__main__ import main
 from wicklay.generators import typed
 
-USER = ["user_pfet", "user_ring", "user_pair", "user_strap"]
+USER = ["user_pfet", "user_ring", "user_pair", "user_strap", "user_ring_y"]
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
 # Hand-drawn samples and the description key that sizes their devices
@@ -35,9 +35,14 @@ def read_netlist(text, name):
         elif inside:
             values = dict(word.split("=") for word in words if "=" in word)
             nets = [word for word in words[1:] if "=" not in word]
-            if not words[0].upper().startswith("X") or set(values) != {"w", "l"} or len(nets) != 5:
+            if not words[0].upper().startswith("X") or len(nets) < 2:
                 raise ValueError(f"unread line {line!r}")
-            devices.append((words[0], nets[:4], nets[4], float(values["w"]), float(values["l"])))
+            if not values:
+                devices.append((words[0], nets[:-1], nets[-1], None, None))
+            elif set(values) == {"w", "l"} and len(nets) == 5:
+                devices.append((words[0], nets[:4], nets[4], float(values["w"]), float(values["l"])))
+            else:
+                raise ValueError(f"unread line {line!r}")
     if ports is None:
         raise ValueError(f"no .subckt {name}")
     return ports, devices
@@ -74,6 +79,7 @@ def test_reader_takes_ports_and_devices():
 @pytest.mark.parametrize("text", [
     ".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1\n.ends\n",
     ".subckt a D G S B\nM0 D G S B nfet w=1 l=0.15\n.ends\n",
+    ".subckt a D G S B\nX0 D G S sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
     ".subckt b D G S B\n.ends\n",
     "\xff garbled",
 ])
@@ -116,6 +122,14 @@ def test_strap_decap_on_its_supply(tmp_path, cases):
     assert len(devices) == size["fingers"]
     assert {(tuple(nets), MODELS[model], w, l) for _, nets, model, w, l in devices} == {
         (("VSS", "VDD", "VSS", "VSS"), "nfet", size["w"], size["l"])}
+
+
+def test_mirror_in_y_names_each_copy(tmp_path, cases):
+    texts = built_and_typed(user_folder(tmp_path, cases))
+    ports, devices = read_netlist(texts["user_ring_y"], "user_ring_y")
+    assert ports == ["D0", "G0", "S0", "B", "D1", "G1", "S1"]
+    assert devices == [("X0", ["D0", "G0", "S0", "B"], "user_ring", None, None),
+                       ("X1", ["D1", "G1", "S1", "B"], "user_ring", None, None)]
 
 
 def test_typed_ports_are_the_pin_labels(tmp_path, cases):
@@ -200,13 +214,17 @@ REFUSED = {
     "refused_fingers":   "refused_fingers.device.fingers: must be a whole number of at least 1, found -2",
     "refused_inner":     "refused_inner.ring.inner: 2 x 1.585 um is smaller than its device, 1.36 x 1.59 um",
     "refused_no_tap":    "refused_no_tap.device.tap: a block holds its own body tap",
+    "refused_mirror_body":  "refused_mirror_body.common: must be [B]",
+    "refused_mirror_gate":  "refused_mirror_gate.common: must be [B]",
+    "refused_mirror_strap": "refused_mirror_strap.axis: the supplies of a strap",
+    "refused_mirror_twice": "refused_mirror_twice.sample: a mirror places a primitive sample",
 }
 
 
 @pytest.mark.parametrize("name", sorted(REFUSED))
 @pytest.mark.parametrize("command", ["build", "netlist"])
 def test_refused_with_the_key_and_nothing_written(tmp_path, cases, capsys, name, command):
-    (tmp_path / "cells").mkdir()
+    user_folder(tmp_path, cases)
     shutil.copy(cases / "refused" / f"{name}.yaml", tmp_path / "cells")
     assert main(["--root", str(tmp_path), command, name]) == 2
     error = capsys.readouterr().err
@@ -222,3 +240,13 @@ def test_ring_inner_against_its_device(tmp_path, cases, inner, builds):
     text = (cases / "refused" / "refused_inner.yaml").read_text()
     (tmp_path / "cells" / "refused_inner.yaml").write_text(text.replace("[2.00, 1.585]", inner))
     assert main(["--root", str(tmp_path), "build", "refused_inner"]) == (0 if builds else 2)
+
+
+def test_refused_cell_does_not_stop_the_others(tmp_path, cases, capsys):
+    root = user_folder(tmp_path, cases, ["user_pfet"])
+    shutil.copy(cases / "refused" / "refused_narrow.yaml", root / "cells")
+    assert main(["--root", str(root), "build", "--all"]) == 2
+    streams = capsys.readouterr()
+    assert "refused_narrow.device.w" in streams.err and "built user_pfet" in streams.out
+    assert (root / "build" / "gds" / "user_pfet.gds").exists()
+    assert not (root / "build" / "gds" / "refused_narrow.gds").exists()

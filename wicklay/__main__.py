@@ -78,37 +78,41 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = args.out or args.root / "build"
 
+    # A refused cell does not stop the others, and the run still exits 2
+    if args.command in ("build", "netlist", "verilog"):
+        chosen = names(args.root) if args.command == "build" and args.all else args.cells
+        if not chosen:
+            parser.error("name a cell or give --all")
+        refused = 0
+        for name in chosen:
+            try:
+                if args.command == "build":
+                    canvas = build(name, args.root, out)
+                    print(f"built {name}: {canvas.size[0]:.3f} x {canvas.size[1]:.3f} um")
+                elif args.command == "netlist":
+                    netlist(name, args.root, out)
+                    print(f"typed {name}")
+                else:
+                    behaviour(name, args.root, out)
+                    print(f"modelled {name}")
+            except DescriptionError as error:
+                print(f"error: {error}", file=sys.stderr)
+                refused += 1
+        return 2 if refused else 0
+
+    # Checked by hand, because argparse rejects an empty list against choices
+    unknown = [name for name in args.checks if name not in CHECKS]
+    if unknown:
+        parser.error(f"unknown check {', '.join(unknown)} (known: {', '.join(CHECKS)})")
+    chosen = [name for name in CHECKS if name in args.checks or not args.checks]
     try:
-        if args.command == "build":
-            chosen = names(args.root) if args.all else args.cells
-            if not chosen:
-                parser.error("name a cell or give --all")
-            for name in chosen:
-                canvas = build(name, args.root, out)
-                print(f"built {name}: {canvas.size[0]:.3f} x {canvas.size[1]:.3f} um")
-        elif args.command == "netlist":
-            for name in args.cells:
-                netlist(name, args.root, out)
-                print(f"typed {name}")
-        elif args.command == "verilog":
-            for name in args.cells:
-                behaviour(name, args.root, out)
-                print(f"modelled {name}")
-        else:
-            # Checked by hand, because argparse rejects an empty list against choices
-            unknown = [name for name in args.checks if name not in CHECKS]
-            if unknown:
-                parser.error(f"unknown check {', '.join(unknown)} (known: {', '.join(CHECKS)})")
-            chosen = [name for name in CHECKS if name in args.checks or not args.checks]
-            lines = [line for name in chosen for line in CHECKS[name].run(args.root, out)]
-            for line in lines:
-                print(line)
-            return 1 if any(line.startswith("FAIL") for line in lines) else 0
+        lines = [line for name in chosen for line in CHECKS[name].run(args.root, out)]
     except DescriptionError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    return 0
-
+    for line in lines:
+        print(line)
+    return 1 if any(line.startswith("FAIL") for line in lines) else 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -100,8 +100,34 @@ def built(entry, root, seen=()):
     return outline(axis, size), placed
 
 
+# Generators of the samples that a mirror places, and the nets that two
+# copies stacked in y share through the substrate, the well or the ring's seam
+SAMPLES = ("mos", "pair", "strap", "ring")
+BODY = ["B"]
+
+
+def joined(entry, root):
+    """Refuse a sample or a common list that the two copies cannot share."""
+    sample, axis, common = read(entry)
+    where = entry.get("cell", "mirror")
+    kind = description.load(root / "cells" / f"{sample}.yaml").get("generator")
+    if kind not in SAMPLES:
+        raise DescriptionError(f"{where}.sample: a mirror places a primitive sample "
+                               f"({', '.join(SAMPLES)}), not a {kind} cell")
+    if axis != "y":
+        return
+    if kind == "strap":
+        raise DescriptionError(f"{where}.axis: the supplies of a strap and of its image in y meet only "
+                               "through the well or substrate, not in metal, so a strap is mirrored in x alone")
+    if common != BODY:
+        raise DescriptionError(f"{where}.common: must be [B], because the two bodies meet in the substrate, "
+                               f"the well or the shared ring side, and no other net is joined at the seam; "
+                               f"found {common}")
+
+
 def draw(entry, root, layout=None, generate=None):
     sample, axis, common = read(entry)
+    joined(entry, root)
     canvas = Canvas(entry["cell"], layout)
     _, child = generate(sample, root, canvas.layout)
     height = child.size[1]

@@ -121,7 +121,7 @@ def cell(entry, root=None, layout=None):
     size = read(entry["strap"], f"{where}.strap")
     decap = mos.read(entry["decap"], f"{where}.decap")
     if decap["type"] != TYPES[size["type"]]["device"] or decap["tap"] or decap["gate_contact"] != "top":
-        raise DescriptionError(f"{where}.decap: a {size['type']} strap serves an "
+        raise DescriptionError(f"{where}.decap: the decap of a {size['type']} strap is a "
                                f"{TYPES[size['type']]['device']} with no tap of its own and its gate contact on top")
     supply, gate = NETS[size["type"]]
 

@@ -31,7 +31,7 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 
 An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDD and VSS on the top edge.
 
-`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.4.
+`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.5.
 
 The built views are written under `build/`, which is never committed.
 
