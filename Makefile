@@ -9,7 +9,7 @@ SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
 CELLS   := $(wildcard cells/*.yaml)
 
 # Netlists typed out by generators
-TYPED := bitcell_quad $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *\(mirror\|array\)' cells/*.yaml))
+TYPED := bitcell_quad $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *\(mirror\|array\|assisted\)' cells/*.yaml))
 
 # Netlists drawn in xschem
 SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))

@@ -606,3 +606,238 @@ same patch to a copy of the testbench, runs it at tt on the schematic array
 and requires exactly these 16 errors. The behavioural Verilog of
 ``array_8x8`` under the same held word line misreads the same eight bits and
 has no other wrong read.
+
+
+4. Write assist
+===============
+
+4.1 Description
+---------------
+
+``write_assist`` lowers the array's cell supply VDDC while a write is on and
+lifts the supply VWL of the write word-line drivers above VDD late in the
+write word-line pulse. The bare cell never writes a 1 at fs with VDD at
+1.65 V, because AW cannot lift Q past the read inverter's trip point. A lower
+cell supply lowers that trip point, and a higher word line drives AW harder.
+
+The ports are given in the table below.
+
+=====  ======  ===============================================================
+port   kind    function
+=====  ======  ===============================================================
+VDD    supply  1.8 V
+VDDC   inout   cell supply of the array, at VDD in hold and read
+VSS    ground
+WE     input   write enable, active high; lowers VDDC
+BST    input   boost, active high; lifts VWL
+VWL    inout   supply of the write word-line drivers' final stage and wells
+=====  ======  ===============================================================
+
+The devices are given in the table below. W is the width of one finger and
+L = 0.15 um where no other length is given.
+
+======  ======  ==================  ================  ===========================
+device  type    W (um) x fingers    nets (d g s b)    role
+======  ======  ==================  ================  ===========================
+PH1     pfet    2.00 x 2            VDDC WE VDD VDD   strong header, off in a
+                                                      write
+PH2     pfet    1.00 x 4, L 0.50    VDDC VSS VDD VDD  weak header, always on
+ND      nfet    0.84 x 2, L 3.00    VDDC WE VSS VSS   pull-down in a write
+PR      pfet    1.50 x 4            VWL PLATE VDD     holds VWL at VDD, off
+                                    VWL               while PLATE is high
+CB      nfet    0.42 x 1            PLATE VWL PLATE   boost capacitor
+                                    VSS
+MP1     pfet    0.84 x 1            BSTN BST VDD VDD  inverter BST to BSTN
+MN1     nfet    0.42 x 1            BSTN BST VSS VSS
+MP2     pfet    2.00 x 1            PLATE BSTN VDD    inverter BSTN to PLATE
+                                    VDD
+MN2     nfet    1.00 x 1            PLATE BSTN VSS
+                                    VSS
+======  ======  ==================  ================  ===========================
+
+While WE is high, PH1 is off and VDDC settles where the current of ND
+equals that of PH2, so the level is set by a ratio of devices and holds at
+any cycle length. The static current of this divider flows only while WE is
+high. When BST rises, PLATE rises and turns PR off, and the rise of PLATE
+couples into VWL through CB and through the gates of PR, which are four
+fingers of 1.5 um. Most of the boost comes from PR's gates. The drivers'
+final pfets have their source and well on VWL, so the selected word line
+follows VWL. The cell is 14.72 x 6.90 um, with its pins on met2 on the
+routing grid: VDD, WE and BST on the left edge, VWL on the right edge, and
+VDDC and VSS on the bottom edge, where the array below reaches them.
+
+4.2 Timing
+----------
+
+The timing of a write is given in the table below, from the start of the
+write. Input edges take 50 ps. WE covers the word-line pulse, so the cell
+supply never returns while a cell is half flipped. BST falls before the
+word line, so that VWL is back at VDD when the driver's gate swings up
+against it. BST rises 2.5 ns into the pulse, so that at 1.8 V most writes
+end before the boost and only the slow writes at 1.65 V and -40 C get it.
+
+=========================================  =========
+event                                      time (ns)
+=========================================  =========
+WE on                                      0
+word line on (driver input)                1.0
+BST on                                     3.5
+BST off                                    5.8
+word line off (driver input)               6.0
+WE off                                     7.0
+=========================================  =========
+
+4.3 Choice of scheme
+--------------------
+
+Collapse alone, boost alone and both together were compared at the 20
+crossing points (tt, ss, ff, sf and fs, VDD at 1.65 and 1.8 V, -40 and 27 C)
+by ``study/assist/run compare``. Its timed writes drive the extracted 8x8
+array from the schematic assist and drivers, and its DC margins are taken on
+the schematic cell. The worst figures are given in the table below. The
+first three rows are the first sizes (PR 2.5 x 2 gated by BST, PH2 0.8 x 4,
+ND 0.84 x 2 at L 4.0, BST from 0.5 ns to 5.5 ns into the pulse), from
+``study/assist/records/compare_first.txt``. The last row is the chosen design
+of Section 4.1, from ``study/assist/records/compare.txt``, and the designs
+tried between the two are in ``study/assist/records/boost_repair.txt``.
+
+========  ==========  ==========  =========  ===========  =========  =========
+scheme    margin 0    margin 1    write 1    dip (mV)     gate (V)   points
+          (mV)        (mV)        (ns)                               met
+========  ==========  ==========  =========  ===========  =========  =========
+collapse  364.5       833.0       no flip    176 to 321   1.948      18 of 20
+boost     539.7       no flip     no flip    none         2.084      7 of 20
+both      364.5       833.0       4.645      171 to 319   2.074      10 of 20
+chosen    331.1       901.0       4.877      187 to 372   1.926      20 of 20
+========  ==========  ==========  =========  ===========  =========  =========
+
+Collapse alone does not write a 1 at fs or ss at 1.65 V and -40 C within
+the 5 ns pulse. With the first sizes at fs, 1.65 V and -40 C it takes 22.7 ns with a
+40 ns pulse (``study/assist/run stretch``). A boost that writes that point in time
+scales with VDD and puts the word line and VWL above 1.95 V at 1.8 V. Both
+together are chosen, with the boost held back to late in the pulse, where
+only the writes at 1.65 V and -40 C still need it. The gate column is the
+highest voltage of any 1.8 V device's gate against its source, drain or body
+over the whole write. In the schematic comparison a point is met with both
+margins of at least 300 mV, both writes within 5 ns, the gate at most
+1.93 V and the dip inside 130 to 400 mV.
+
+The window of the dip comes from the write margins of the schematic cell on
+an ideal cell supply (``study/assist/records/window.txt``). At 120 mV the
+least margin of a 1 is 235.3 mV, at 130 mV it is 326.4 mV (both at fs,
+1.65 V, -40 C). At 400 mV the least margin of a 0 is 327.2 mV, at 450 mV it
+is 288.0 mV (both at sf, 1.65 V, -40 C).
+
+4.4 Assisted block
+------------------
+
+``assisted_2x2`` holds ``array_2x2``, two words of two bits in its p-tap
+ring, with its VDD pin renamed VDDC, and ``write_assist`` 1.84 um above it.
+Two met2 and met1 tracks join the array's VDD pin to the assist's VDDC and
+the array's VSS to the assist's VSS. The block is 14.72 x 23.00 um and its
+pins are those of the array (with VDDC for VDD) and the assist's VDD, WE,
+BST and VWL. The array's n-well is on VDDC and the assist's on VDD and VWL,
+so the three supplies are separate nets in lvs. In ``signoff run
+signoff/sram.toml`` ``write_assist``, ``array_2x2`` and ``assisted_2x2``
+passed drc, lvs and pex, and ``write_assist`` passed lef.
+
+The testbench ``benches/write_assisted.sp`` runs on the extracted block. Its
+VDDC carries 377 fF more, the rest of the 8x8 array's cell supply, and its
+selected word line 20.2 fF, the other six cells of an 8x8 word line. Both
+loads were taken from the extracted ``array_8x8`` at tt, 1.8 V and 27 C by
+``study/assist/run loads`` (402.15 fF for the 64 cells' supply and 26.99 fF
+for one word line). Eight drivers hang on VWL, each of the seven idle ones
+on a word line of 27.0 fF. The timed write takes cell 0_0 from 1 to 0 on
+WBL0 and cell 0_1 from 0 to 1 on WBL1, with the timing of Section 4.2. Both
+write times are printed only when both cells end on their value 8 ns after
+the word line falls, so a failed write leaves the row without a value. From
+20 ns WE and the word line stay high, without the boost, and WBL0 and WBL1
+ramp back at the write bench's 0.18 mV/ns, which gives the margin of a 1 on
+cell 0_0 and of a 0 on cell 0_1. The dip is read as the word line's input
+falls and the boost 0.1 ns before BST falls.
+
+The figures at the 20 points are given in the table below, as ``signoff
+run signoff/sram.toml`` gave them on the extracted block. The write time is
+the slower of the two writes, and the gate is the highest gate voltage
+against source or drain over the pairs that the testbench lists (the access
+devices of word 0, both stages of the selected driver, CB, PR, the headers,
+and PU1 and PU2 of the two written cells).
+
+======  ====  ====  ========  ========  =========  ========  ========
+corner  VDD   temp  margin 0  margin 1  write      dip (mV)  gate (V)
+        (V)   (C)   (mV)      (mV)      (ns)
+======  ====  ====  ========  ========  =========  ========  ========
+tt      1.65  -40   431.1     1066.9    2.653      263.2     1.782
+tt      1.65  27    507.3     1057.3    0.772      199.1     1.805
+tt      1.8   -40   521.5     1180.0    0.538      264.2     1.932
+tt      1.8   27    562.8     1162.0    0.358      208.2     1.915
+ss      1.65  -40   433.5     1029.9    3.505      260.3     1.806
+ss      1.65  27    521.7     1033.8    1.854      195.3     1.887
+ss      1.8   -40   532.7     1153.9    1.123      258.1     1.934
+ss      1.8   27    578.3     1141.5    0.517      204.0     1.971
+ff      1.65  -40   421.9     1102.2    0.786      268.0     1.782
+ff      1.65  27    490.7     1081.1    0.410      202.1     1.758
+ff      1.8   -40   506.1     1206.0    0.294      268.6     1.944
+ff      1.8   27    546.0     1185.0    0.235      212.7     1.974
+sf      1.65  -40   291.8     1159.4    0.700      341.6     1.774
+sf      1.65  27    439.4     1158.6    0.426      240.2     1.769
+sf      1.8   -40   435.4     1277.4    0.305      326.2     1.945
+sf      1.8   27    497.6     1256.8    0.244      246.1     1.925
+fs      1.65  -40   505.9     873.3     no write   209.7     1.825
+fs      1.65  27    554.4     899.7     2.767      166.7     1.778
+fs      1.8   -40   587.6     1061.3    1.860      219.7     1.954
+fs      1.8   27    615.5     1055.0    0.709      178.1     1.911
+======  ====  ====  ========  ========  =========  ========  ========
+
+The rows of the assisted write are given in the table below. The three
+rows that are not met stand in ``signoff/pending`` with these figures.
+
+===================  =================  ==========================  =======
+row                  limit              worst                       result
+===================  =================  ==========================  =======
+assisted_write_0     at least 300 mV    291.8 mV, sf 1.65 V -40 C   not met
+assisted_write_1     at least 300 mV    873.3 mV, fs 1.65 V -40 C   met
+assisted_write_time  at most 5 ns       no write of a 1 within the  not met
+                                        pulse, fs 1.65 V -40 C
+assisted_dip         130 to 400 mV      166.7 to 341.6 mV           met
+assisted_gate_max    at most 1.95 V     1.974 V, ff 1.8 V 27 C      not met
+assisted_write_1_mc  at least 100 mV    709.0 mV, sample 7          met
+===================  =================  ==========================  =======
+
+At fs, 1.65 V and -40 C the schematic assist writes a 1 in 4.877 ns, and
+the extracted block does not within the 5 ns pulse. Of the 40 mismatch
+samples of ``assisted_write_1_mc`` at that point, 22 completed the timed
+write (the slowest in 4.805 ns) and 18 did not. The row holds only their DC
+margin, which the boost does not help. The highest gate voltage of every
+point over 1.95 V is PU1 of the cell written to 0 at the rise of its word
+line: AW pulls Q down so fast that the Miller capacitance of PD2 and PU2
+takes QB 0.31 V below ground (ff, 1.8 V, 27 C), while VDDC is 1.69 V. It is
+the cell's own write and comes before the boost. The word line and VWL
+reach at most 1.92 V at that point. At sf, 1.65 V and -40 C the divider
+lowers VDDC by 341.6 mV, within the window, but the extracted cell keeps
+only 291.8 mV of margin of a 0 there.
+
+The static current of the assist while WE is high is 46.3 uA at ss, 1.65 V
+and 27 C to 126.6 uA at ff, 1.8 V and -40 C. The release, from WE falling to
+VDDC within 10 mV of VDD, takes at most 1.524 ns on the schematic (sf,
+1.65 V, -40 C).
+
+4.5 Checks of the figures
+-------------------------
+
+The write time was compared with the schematic netlist of the same block at
+ss, 1.65 V and -40 C (``signoff sim signoff/sram.toml write_assisted
+--corner ss --at vdd=1.65 --at temp=-40 --samples 0 --schematic``). The
+write of a 1 took 3.221 ns on the schematic and 3.505 ns on the extracted
+block, 8.8 % apart.
+
+The dip was compared with a hand calculation at tt, 1.8 V and 27 C. With WE
+high, ND is saturated and PH2 is in its linear region, so the dip is the
+current of ND times the on resistance of PH2. ``study/assist/hand.sp``
+gives the current of ND's two fingers alone as 76.3 uA at 1.8 V on the gate
+and 1.6 V on the drain, and the resistance of PH2's four fingers alone as
+2.47 kOhm at 50 mV. The product is 189 mV, and 204 mV with the resistance
+raised by the factor (VGS - VT) / (VGS - VT - VDS/2) for 200 mV across PH2
+and a threshold of 0.45 V. The extracted block gave 208.2 mV. With about 400 fF on VDDC and
+2.5 kOhm, the time constant is 1.0 ns, so the dip has settled when it is
+read, 6 ns after WE rises.

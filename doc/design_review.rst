@@ -592,3 +592,58 @@ Two weaknesses stay. The error for a one-finger pair does not state the
 least gate length that it would accept. The pin and tap checks print SKIP
 for a tile, which is judged where it is placed in a block and not alone, so
 a user's folder of tiles alone gets no pin or tap judgement.
+
+
+7. Review of the write assist
+=============================
+
+The plan's review of the write assist found five serious faults, each shown
+by schematic runs of the chosen sizing. The table below gives each with the
+run or test that shows it handled in the assist's own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 46 16
+
+   * - no.
+     - finding
+     - handled by
+     - status
+   * - 1
+     - The assisted write of a 1 is slow (15.5 ns or more with collapse
+       alone at fs, 1.65 V, -40 C), which a slow WBL ramp on a one-cell
+       block cannot show.
+     - ``benches/write_assisted.sp`` gives a timed write with the 5 ns
+       pulse on ``assisted_2x2``, whose VDDC carries 60 more cells of the
+       extracted 8x8 (372 fF) and whose word line carries the 8x8's. WE
+       rises 1 ns before the word line and falls 1 ns after it. The row
+       ``assisted_write_time`` holds both writes to 5 ns at the 20 points.
+       ``study/assist/run stretch`` confirms collapse alone with the first
+       sizes: no flip with a 5 ns or a 20 ns pulse, and 22.7 ns with a
+       40 ns pulse. A boost late in the pulse is added to the collapse.
+     - held by the row, which is met at 19 of 20 points and open at fs,
+       1.65 V and -40 C (``sram:spec:assisted_write_time``)
+   * - 2
+     - The collapse makes the write of a 0 harder.
+     - ``assisted_write_0`` holds the write of a 0 with WE high to 300 mV
+       at the 20 points, and the window of ``assisted_dip`` stops at
+       400 mV, where the least margin of a 0 is 327.2 mV on an ideal cell
+       supply (``study/assist/records/window.txt``).
+     - held by the row, which is open at sf, 1.65 V and -40 C with
+       291.8 mV (``sram:spec:assisted_write_0``)
+   * - 3
+     - Listing unmet stretch rows would hold every release.
+     - ``signoff/pending`` lists ``unmet:stretch:pattern_droop`` with its
+       best figure, and the release path is that of an out-of-reach row.
+     - held
+   * - 4
+     - The chain needs an extracted 16-row column, which the arrays item
+       does not build.
+     - Left to the chain's own work, which signs off a bare 16-word by
+       1-bit column for its loads.
+     - open, not in this work
+   * - 5
+     - The CI budget had no rows for the assist.
+     - The CI run is timed with the assist's testbench at the 20 points
+       and its 40 samples, in Section 2.
+     - held

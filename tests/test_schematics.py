@@ -21,6 +21,8 @@ SAMPLES = {
     "strap_bitcell": ("decap",  ["DECAP"]),
 }
 BITCELL = "bitcell_asym6t"
+# Its sizes are held to its description in test_assist.py
+ASSIST = "write_assist"
 
 
 def schematic(repo, name):
@@ -100,7 +102,7 @@ def test_missing_and_extra_devices_are_found():
 
 def test_every_schematic_is_listed(repo):
     drawn = {path.stem for path in (repo / "xschem").glob("*.sch")}
-    assert drawn == set(SAMPLES) | {BITCELL}
+    assert drawn == set(SAMPLES) | {BITCELL, ASSIST}
 
 
 @pytest.mark.parametrize("name", sorted(SAMPLES))

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from wicklay import description
-from wicklay.cells import array, bitcell, mirror, quad, strap_tile
+from wicklay.cells import array, assist, assisted, bitcell, mirror, quad, strap_tile
 from wicklay.description import DescriptionError
 from wicklay.primitives import mos, pair, ring, strap
 
@@ -18,6 +18,8 @@ DRAW = {
     "strap":      strap.cell,
     "ring":       ring.cell,
     "mirror":     lambda entry, root, layout: mirror.draw(entry, root, layout, generate),
+    "assisted":   lambda entry, root, layout: assisted.draw(entry, root, layout, generate),
+    "assist":     assist.draw,
 }
 
 # Port order of the blocks that a typed netlist instantiates
@@ -28,6 +30,7 @@ PORTS = {"mos": mos.ports, "pair": pair.ports, "strap": strap.ports, "ring": rin
 NETLIST = {
     "quad":   lambda entry, root: quad.netlist(entry),
     "array":  array.netlist,
+    "assisted": assisted.netlist,
     "mirror": lambda entry, root: mirror.netlist(entry, ports(mirror.read(entry)[0], root)),
     "mos":    lambda entry, root: mos.netlist(entry),
     "pair":   lambda entry, root: pair.netlist(entry),

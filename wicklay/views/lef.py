@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+SUPPLIES = {"VDD": "POWER", "VDDC": "POWER", "VWL": "POWER", "VSS": "GROUND"}
 SITE = "wicklay_bitcell"
 SITE_WIDTH = 0.005
 
@@ -48,7 +48,7 @@ def macro(canvas, obstructions=("li1",)):
 # Blocks
 # ---------------------------------------------------------------------------
 
-DIRECTIONS = {"RBL": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
+DIRECTIONS = {"RBL": "INOUT", "VDD": "INOUT", "VDDC": "INOUT", "VWL": "INOUT", "VSS": "INOUT"}
 # Routing layers of a block that its obstruction covers whole
 COVERED = ("li1", "met1")
 

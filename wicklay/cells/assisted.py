@@ -1,0 +1,111 @@
+# ---------------------------------------------------------------------------
+# assisted.py  array on its own cell supply with the write assist
+# ---------------------------------------------------------------------------
+
+from wicklay import description
+from wicklay.canvas import Canvas
+from wicklay.cells import array
+from wicklay.description import DescriptionError, allow, require, tap_distance
+
+KEYS = ["cell", "generator", "row", "tap_distance", "array", "assist"]
+PITCH = 0.46
+PIN = 0.26
+# Ports of the write assist, as its schematic numbers its pins
+ASSIST_PORTS = ("VDD", "VDDC", "VSS", "WE", "BST", "VWL")
+# Nets that the block joins between the array and the assist
+JOINED = {"VDD": "VDDC", "VSS": "VSS"}
+
+
+def read(entry, root):
+    where = entry.get("cell", "assisted")
+    allow(entry, KEYS, where)
+    require(entry, ["array", "assist", "tap_distance"], where)
+    tap_distance(entry, where)
+    for key, kind in (("array", "array"), ("assist", "assist")):
+        if not isinstance(entry[key], str):
+            raise DescriptionError(f"{where}.{key}: must name a cell")
+        found = description.load(root / "cells" / f"{entry[key]}.yaml").get("generator")
+        if found != kind:
+            raise DescriptionError(f"{where}.{key}: {entry[key]} is drawn by the {found} generator, not by {kind}")
+    return entry["array"], entry["assist"]
+
+
+def array_ports(name, root):
+    words, bits, *_ = array.read(description.load(root / "cells" / f"{name}.yaml"), root)
+    return [JOINED.get(net, net) for net in array.ports(words, bits)]
+
+
+def ports(entry, root):
+    array_name, _ = read(entry, root)
+    return array_ports(array_name, root) + [net for net in ASSIST_PORTS if net not in ("VDDC", "VSS")]
+
+
+def on_grid(value):
+    return round(round((value - PITCH / 2) / PITCH) * PITCH + PITCH / 2, 6)
+
+
+def draw(entry, root, layout=None, generate=None):
+    array_name, assist_name = read(entry, root)
+    canvas = Canvas(entry["cell"], layout)
+    _, core = generate(array_name, root, canvas.layout)
+    _, assist = generate(assist_name, root, canvas.layout)
+    width, height = core.size
+
+    # Two routing tracks between the array's top edge and the assist
+    gap = 4 * PITCH
+    lift = height + gap
+    canvas.place(core.cell, 0, 0)
+    canvas.place(assist.cell, 0, lift)
+
+    # Array pins, with its VDD renamed the cell supply
+    for net, shapes in core.pins.items():
+        if net in JOINED:
+            continue
+        for layer, (x0, y0, x1, y1) in shapes:
+            canvas.pin(layer, net, x0, y0, x1, y1)
+
+    # Assist pins
+    for net, shapes in assist.pins.items():
+        for layer, (x0, y0, x1, y1) in shapes:
+            canvas.pin(layer, net, x0, y0 + lift, x1, y1 + lift)
+
+    # Array supply pins to the assist's VDDC and VSS on two tracks
+    for track, (net, joined) in enumerate(JOINED.items()):
+        _, (ax0, _, ax1, ay1) = core.pins[net][0]
+        _, (bx0, by0, bx1, _) = lowest(assist.pins[joined])
+        level = height + (track + 1.5) * PITCH
+        route(canvas, (ax0 + ax1) / 2, ay1, (bx0 + bx1) / 2, by0 + lift, level, joined)
+
+    outline_width = max(width, assist.size[0])
+    outline_height = lift + assist.size[1]
+    canvas.box("boundary", 0, 0, outline_width, outline_height)
+    canvas.size = (outline_width, outline_height)
+    return canvas
+
+
+def lowest(shapes):
+    return min(shapes, key=lambda shape: shape[1][1])
+
+
+def route(canvas, x_from, y_from, x_to, y_to, level, net):
+    """Met2 up from one pin, met1 across at the level, met2 up to the other."""
+    half = PIN / 2
+    # Wire ends pass the via by its half and the enclosure on two sides (via.5a, m2.5)
+    end = 0.075 + 0.085
+    canvas.box("met2", x_from - half, y_from - half, x_from + half, level + end, net)
+    canvas.box("met2", x_to - half, level - end, x_to + half, y_to + half, net)
+    canvas.box("met1", min(x_from, x_to) - end, level - half, max(x_from, x_to) + end, level + half, net)
+    for x in (x_from, x_to):
+        canvas.via(x, level)
+
+
+def netlist(entry, root):
+    """The block's schematic: the array on VDDC beside the assist."""
+    array_name, assist_name = read(entry, root)
+    nets = array_ports(array_name, root)
+    lines = [f"* {entry['cell']}  typed by wicklay.cells.assisted from cells/{entry['cell']}.yaml",
+             f".subckt {entry['cell']} {' '.join(ports(entry, root))}",
+             f"Xarray {' '.join(nets)} {array_name}",
+             f"Xassist {' '.join(ASSIST_PORTS)} {assist_name}",
+             ".ends", ""]
+    return "\n".join(lines)

@@ -24,7 +24,9 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `bitcell_asym6t` | tile  | drawn in `xschem/`             |
 | `strap_bitcell`  | tile  | drawn in `xschem/`             |
 | `bitcell_quad`   | block | typed out by its generator     |
-| `array_8x8`, `array_8x16` | block, words by bits in a p-tap ring | typed out by the tiler |
+| `array_8x8`, `array_8x16`, `array_2x2` | block, words by bits in a p-tap ring | typed out by the tiler |
+| `write_assist` | block, cell supply collapse and word-line boost | drawn in `xschem/` |
+| `assisted_2x2` | block, `array_2x2` on VDDC below `write_assist` | typed out by its generator |
 | `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
 | `example_pfet`, `example_nfet`, `example_pair`, `example_strap`, `example_ring`, `example_ring_x` in `examples/cells/` | block, primitive of a user's folder | typed out by its generator |
@@ -127,12 +129,13 @@ The testbenches are plain ngspice decks in `benches/`. `signoff` runs them on th
 | `retention.sp`     | hold, supply from 1.00 V down in 10 mV steps   | `drv_mv`                                                                                                |
 | `pattern.sp`       | `array_8x8`, 8 writes then 8 reads, 6 ns cycle | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v` |
 | `pattern_droop.sp` | as `pattern.sp`, VDD 150 mV low in every cycle | as `pattern.sp`                                                                                         |
+| `write_assisted.sp` | `assisted_2x2` with the 8x8's loads, timed write with a 5 ns pulse, then the WBL ramps with WE high | `write_ns`, `margin_w0_mv`, `margin_w1_mv`, `dip_mv`, `boost_mv`, `gate_max_v`, `static_ua` |
 
 The two pattern decks are written by `make benches` (`python -m wicklay.measure.pattern`) from the table of words that their post script judges against, and are committed.
 
 The datasheet is `doc/datasheet.rst`. Its figures are drawn by `make figures` from the tt runs of the last sign-off.
 
-The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`.
+The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, compare, stretch, mc) and writes its table to `study/assist/records/`. Its results are given in the datasheet, Section 4.
 
 ## 6. Sign-off
 
