@@ -841,3 +841,12 @@ raised by the factor (VGS - VT) / (VGS - VT - VDS/2) for 200 mV across PH2
 and a threshold of 0.45 V. The extracted block gave 208.2 mV. With about 400 fF on VDDC and
 2.5 kOhm, the time constant is 1.0 ns, so the dip has settled when it is
 read, 6 ns after WE rises.
+
+4.6 Planted fault
+-----------------
+
+The fault ``assist_pulldown_narrow`` shrinks ND from two fingers of 0.84 um
+to one finger of 0.42 um in the description and the schematic together, so
+drc and lvs still pass. In ``signoff run signoff/sram.toml`` the row
+``assisted_dip`` caught it at all 20 points, with dips of 36.1 to 63.1 mV
+against the least of 130 mV.
