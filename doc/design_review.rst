@@ -150,27 +150,31 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``ea349d8``, on 2 cores, with an empty HOME and the locked
-specification beside the clone, so that the lock check ran.
+clone of commit ``4d26751``, on 2 cores, with an empty HOME and the locked
+specification beside the clone, so that the lock check ran. Other work ran
+on the machine's other six cores at the same time.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  8
-build    ``make all``                                            4
-test     ``make test`` (705 passed, 3 listed misses)             131
-check    ``make check``                                          2
-signoff  ``signoff run signoff/sram.toml``                       488
-total    wall time                                               633
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  11
+build    ``make all``                                            9
+test     ``make test`` (794 passed, 3 listed misses)             197
+check    ``make check``                                          4
+signoff  ``signoff run signoff/sram.toml``                       766
+total    wall time                                               987
 =======  ======================================================  ========
 
-The run took 15.7 core-minutes of processor time (15.3 user and 0.4 system),
-of the 90 core-minutes. In the sign-off stage the testbenches took 278 s,
-the pattern testbenches at five corners each among them, and the eight
-planted faults 209 s, of which the held word line reruns the pattern at five
-corners. Drc, lvs and pex of the 18 listed cells took 11, 10 and 10 s. The test
-stage holds two schematic runs of the pattern at tt, the held word line and
-the word line opened again during a read.
+The run took 27.6 core-minutes of processor time (26.7 user and 0.8 system),
+of the 90 core-minutes. In the sign-off stage the testbenches took 516 s,
+with ``write_assisted`` at the 20 crossing points and its 40 samples among
+them, and the nine planted faults 249 s. Drc, lvs and pex of the 27 listed
+cells took 15, 18 and 18 s. An earlier run on ``ea349d8``, before the
+primitives' examples and the write assist, took 633 s and 15.7
+core-minutes. The testbench ``write_assisted`` alone, at the 20 points and
+its 40 samples, took 260 s on one core (``taskset -c 7 signoff sim
+signoff/sram.toml write_assisted``), or 4.3 core-minutes, within the plan's
+10 core-minutes for the assist.
 
 The pattern testbench caps the time step at 50 ps. On an earlier form of
 the deck (2 ns read pulse), ``signoff sim`` at tt took 80 s with a 10 ps cap,
