@@ -651,3 +651,92 @@ run or test that shows it handled in the assist's own work.
      - The CI run is timed with the assist's testbench at the 20 points
        and its 40 samples, in Section 2.
      - held
+
+
+8. Review of the boosted word-line supply
+=========================================
+
+The write assist puts the final stage of every write word-line driver on a
+rail VWL, which the assist lifts late in the write, and sets the cell supply
+by a ratio of two devices. One reviewer, given the requirements, the plan
+and a description of the assist with its figures on the 2x2 block, looked
+for failing cases. The reviewer ran schematic ngspice decks of its own, with
+loads and driver sizes that it chose, and no extracted netlist, so its
+figures are estimates. Its findings are given in the table below with their
+status in this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 36 16
+
+   * - no.
+     - finding and failing case
+     - fix proposed
+     - status
+   * - 1
+     - The divider's dip is smallest at fs, where the write of a 1 needs it,
+       and largest at sf, where it hurts the write of a 0 (404 mV at sf,
+       1.65 V and -40 C at DC in the reviewer's run). This is the write of
+       a 0 missed at that point.
+     - Both legs of the divider of one device type, or a clamp that tracks
+       the cell.
+     - open, under ``sram:spec:assisted_write_0``
+   * - 2
+     - With the 16x16's VDDC the dip is still settling at the end of the
+       pulse (164 mV at fs by 6 ns, 244 mV at sf by 7 ns against 404 mV at
+       DC), and in the reviewer's run a write of a 1 at fs, 1.65 V and
+       -40 C on the 16x16 load never flips.
+     - A strong first pull-down ahead of the divider, or VDDC split by
+       groups of words; recheck on the extracted 16x16.
+     - open, with ``unbuilt:cell:array_16x16``
+   * - 3
+     - The boost of a shared rail shrinks with the array (41 to 58 mV on
+       the 16x16 in the reviewer's run), and it turns negative if BST rises
+       with the word line, because the line then charges from the floating
+       rail. The late BST edge is forced by this as well.
+     - A bootstrap on each word line, or a coupling capacitor sized for the
+       16x16, with BST from a replica word line.
+     - open, with ``unbuilt:cell:array_16x16``
+   * - 4
+     - ``assisted_gate_max`` fails on the cell's own PU1, because QB
+       undershoots when AW pulls Q down (2.08 V on the bare cell at tt,
+       1.8 V and 27 C in the reviewer's run). Lowering the boost cannot
+       mend it. A final driver pfet of 0.84 um brought it to 1.87 to
+       1.89 V for 0.15 ns more on the write of a 1.
+     - A slower rise of WWL.
+     - open, under ``sram:spec:assisted_gate_max``
+   * - 5
+     - The pattern judge fails a word line more than 1 mV above VDD, so it
+       refuses every boosted write, and a looser level cannot tell a boost
+       from a driver left on the undrooped supply.
+     - Judge WWL against VWL, and VWL against the drooped VDD while BST is
+       low.
+     - open, for the arrays on VDDC and their patterns
+   * - 6
+     - The assist's static current (0.6 to 1.6 pJ a write) swamps the
+       energy comparison of the two write drivers.
+     - A collapse with no static current, and the assist's energy printed
+       apart.
+     - open, with ``unbuilt:bench:energy``
+   * - 7
+     - VDDC returns in 2.4 to 3.3 ns on the 16x16 load, so a read right
+       after a write runs with RWL above the cell supply (no flip at the
+       nominal corners in the reviewer's run, mismatch not run).
+     - Set the cycle from the 16x16's recovery, and read a word in the
+       cycle after its write.
+     - open, with ``unbuilt:cell:array_16x16``
+   * - 8
+     - The chain primitive draws one n-well, so a driver drawn with it
+       would join VWL to VDD. The strap decaps sit on VDDC. The macro's
+       pattern has no line in the CI budget.
+     - A split well for the driver's final stage, and the budget measured
+       per step.
+     - open, with the chain and the macro
+
+The reviewer also found these points holding: the static current and the
+least dip quoted for the block, word-line peaks with the boost below
+1.95 V, idle drivers with about 0.1 V between source and gate, VWL back at
+VDD without harmful undershoot when BST falls, and no flip of a read right
+after a write at the nominal corners. The CI cost of ``write_assisted`` was
+measured at 4.3 core-minutes (Section 2), not the 20 that the reviewer
+estimated.
