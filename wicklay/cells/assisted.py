@@ -4,14 +4,13 @@
 
 from wicklay import description
 from wicklay.canvas import Canvas
-from wicklay.cells import array
+from wicklay.cells import array, assist
 from wicklay.description import DescriptionError, allow, require, tap_distance
+from wicklay.primitives import route
+from wicklay.views import spice
 
 KEYS = ["cell", "generator", "row", "tap_distance", "array", "assist"]
-PITCH = 0.46
-PIN = 0.26
-# Ports of the write assist, as its schematic numbers its pins
-ASSIST_PORTS = ("VDD", "VDDC", "VSS", "WE", "BST", "VWL")
+PITCH = route.PITCH
 # Nets that the block joins between the array and the assist
 JOINED = {"VDD": "VDDC", "VSS": "VSS"}
 
@@ -37,11 +36,12 @@ def array_ports(name, root):
 
 def ports(entry, root):
     array_name, _ = read(entry, root)
-    return array_ports(array_name, root) + [net for net in ASSIST_PORTS if net not in ("VDDC", "VSS")]
+    return block_ports(array_ports(array_name, root))
 
 
-def on_grid(value):
-    return round(round((value - PITCH / 2) / PITCH) * PITCH + PITCH / 2, 6)
+def block_ports(nets):
+    """The array's nets, then the assist's that the array does not carry."""
+    return nets + [net for net in assist.PORTS if net not in JOINED.values()]
 
 
 def draw(entry, root, layout=None, generate=None):
@@ -74,7 +74,7 @@ def draw(entry, root, layout=None, generate=None):
         _, (ax0, _, ax1, ay1) = core.pins[net][0]
         _, (bx0, by0, bx1, _) = lowest(assist.pins[joined])
         level = height + (track + 1.5) * PITCH
-        route(canvas, (ax0 + ax1) / 2, ay1, (bx0 + bx1) / 2, by0 + lift, level, joined)
+        join(canvas, (ax0 + ax1) / 2, ay1, (bx0 + bx1) / 2, by0 + lift, level, joined)
 
     outline_width = max(width, assist.size[0])
     outline_height = lift + assist.size[1]
@@ -87,11 +87,11 @@ def lowest(shapes):
     return min(shapes, key=lambda shape: shape[1][1])
 
 
-def route(canvas, x_from, y_from, x_to, y_to, level, net):
+def join(canvas, x_from, y_from, x_to, y_to, level, net):
     """Met2 up from one pin, met1 across at the level, met2 up to the other."""
-    half = PIN / 2
-    # Wire ends pass the via by its half and the enclosure on two sides (via.5a, m2.5)
-    end = 0.075 + 0.085
+    half = route.BUS
+    # Wire ends pass the via by its half and the enclosure on two sides
+    end = route.VIA_REACH
     canvas.box("met2", x_from - half, y_from - half, x_from + half, level + end, net)
     canvas.box("met2", x_to - half, level - end, x_to + half, y_to + half, net)
     canvas.box("met1", min(x_from, x_to) - end, level - half, max(x_from, x_to) + end, level + half, net)
@@ -103,9 +103,6 @@ def netlist(entry, root):
     """The block's schematic: the array on VDDC beside the assist."""
     array_name, assist_name = read(entry, root)
     nets = array_ports(array_name, root)
-    lines = [f"* {entry['cell']}  typed by wicklay.cells.assisted from cells/{entry['cell']}.yaml",
-             f".subckt {entry['cell']} {' '.join(ports(entry, root))}",
-             f"Xarray {' '.join(nets)} {array_name}",
-             f"Xassist {' '.join(ASSIST_PORTS)} {assist_name}",
-             ".ends", ""]
-    return "\n".join(lines)
+    return spice.subckt(entry, "wicklay.cells.assisted", block_ports(nets),
+                        [f"Xarray {' '.join(nets)} {array_name}",
+                         f"Xassist {' '.join(assist.PORTS)} {assist_name}"])
