@@ -102,7 +102,7 @@ def test_pin_kinds_and_edges(built, name):
     words, bits = ARRAYS[name]
     block = open_gds(built / "gds" / f"{name}.gds")
     found = labels(block)
-    assert kinds(found) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDD": 1, "VSS": 1}
+    assert kinds(found) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDDC": 1, "VSS": 1}
     box = pitch(block)
     for label, places in found.items():
         ((x, y),) = places
@@ -238,7 +238,7 @@ def test_subckt_ports(repo, name):
     words, bits = ARRAYS[name]
     heads = [line.split() for line in netlist_of(repo, name) if line.startswith(".subckt")]
     assert len(heads) == 1 and heads[0][1] == name
-    assert kinds(heads[0][2:]) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDD": 1, "VSS": 1}
+    assert kinds(heads[0][2:]) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDDC": 1, "VSS": 1}
 
 
 @pytest.mark.parametrize("name", ARRAYS)
@@ -252,7 +252,9 @@ def test_every_cell_once(repo, name):
 
 @pytest.mark.parametrize("cell", [TILE, STRAP])
 def test_instance_pin_order(repo, cell):
-    order = pin_order((repo / "xschem" / f"{cell}.sch").read_text())
+    # The tile's VDD is on the array's cell supply
+    tile = pin_order((repo / "xschem" / f"{cell}.sch").read_text())
+    order = ["VDDC" if port == "VDD" else port for port in tile]
     for nodes in instances(netlist_of(repo, "array_8x16"), cell):
         assert [re.sub(r"\d+$", "", node) for node in nodes[1:-1]] == order
 

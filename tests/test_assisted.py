@@ -6,7 +6,7 @@ import pytest
 
 from support import build, edit, labels, open_gds, region
 from wicklay.__main__ import build as build_views
-from wicklay.cells import assisted
+from wicklay.cells import assist, assisted
 from wicklay.description import DescriptionError
 from wicklay.generators import typed
 
@@ -24,7 +24,7 @@ def refused(root, pattern):
 # ---------------------------------------------------------------------------
 
 
-def test_ports_rename_the_array_supply(repo):
+def test_ports_carry_the_array_cell_supply(repo):
     entry = {"cell": NAME, "array": "array_2x2", "assist": "write_assist", "tap_distance": 15}
     assert assisted.ports(entry, repo) == ["WBL0", "WBL1", "RBL0", "RBL1", "WWL0", "WWL1", "RWL0", "RWL1",
                                            "VDDC", "VSS", "VDD", "WE", "BST", "VWL"]
@@ -34,6 +34,11 @@ def test_netlist_puts_the_array_on_vddc(repo):
     lines = typed(NAME, repo).splitlines()
     assert "Xarray WBL0 WBL1 RBL0 RBL1 WWL0 WWL1 RWL0 RWL1 VDDC VSS array_2x2" in lines
     assert "Xassist VDD VDDC VSS WE BST VWL write_assist" in lines
+
+
+def test_assist_brings_only_its_ports(repo):
+    line = next(line for line in typed(NAME, repo).splitlines() if line.startswith("Xassist "))
+    assert line.split()[1:-1] == assist.PORTS
 
 
 def test_every_port_has_one_label(sandbox, repo):

@@ -138,6 +138,28 @@ def test_block_obstruction_covers_the_rest(block):
     assert (met2 - covered).is_empty()
 
 
+def pin_uses(path):
+    """{pin: USE} of a one-macro LEF."""
+    found, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.replace(";", "").split()
+        if words[:1] == ["PIN"]:
+            current = words[1]
+        elif words[:1] == ["END"] and words[1:] == [current]:
+            current = None
+        elif words[:1] == ["USE"] and current:
+            found[current] = words[1]
+    return found
+
+
+@pytest.mark.parametrize("name", ["array_8x8", "array_8x16", "array_2x2"])
+def test_array_cell_supply_is_power(built, name):
+    uses = pin_uses(built / "lef" / f"{name}.lef")
+    assert uses.pop("VDDC") == "POWER"
+    assert uses.pop("VSS") == "GROUND"
+    assert set(uses.values()) == {"SIGNAL"}
+
+
 def stub_canvas():
     canvas = Canvas("stub")
     canvas.pin("met2", "A", 1.0, 0.1, 1.26, 0.36)

@@ -24,7 +24,7 @@ PORTS = [
     ("inout", "RBL0"), ("inout", "RBL1"), ("inout", "RBL2"), ("inout", "RBL3"), ("inout", "RBL4"),
     ("input", "WWL0"), ("input", "WWL1"), ("input", "WWL2"),
     ("input", "RWL0"), ("input", "RWL1"), ("input", "RWL2"),
-    ("inout", "VDD"),
+    ("inout", "VDDC"),
     ("inout", "VSS"),
 ]
 

@@ -73,7 +73,7 @@ def test_names_agree_with_verilog(views, view):
 
 def test_counts_follow_the_description(views):
     words, bits = views["entry"]["rows"], views["entry"]["columns"]
-    assert kinds(views["verilog"]) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDD": 1, "VSS": 1}
+    assert kinds(views["verilog"]) == {"WWL": words, "RWL": words, "WBL": bits, "RBL": bits, "VDDC": 1, "VSS": 1}
 
 # ---------------------------------------------------------------------------
 # Port reader

@@ -24,7 +24,7 @@ module array_3x5_bench;
         .RBL0 (rbl[0]), .RBL1 (rbl[1]), .RBL2 (rbl[2]), .RBL3 (rbl[3]), .RBL4 (rbl[4]),
         .WWL0 (wwl[0]), .WWL1 (wwl[1]), .WWL2 (wwl[2]),
         .RWL0 (rwl[0]), .RWL1 (rwl[1]), .RWL2 (rwl[2]),
-        .VDD  (vdd_rail),
+        .VDDC (vdd_rail),
         .VSS  (vss_rail)
     );
 

@@ -52,7 +52,7 @@ module array_8x8_pattern;
         .WWL4(wwl[4]), .WWL5(wwl[5]), .WWL6(wwl[6]), .WWL7(wwl[7]),
         .RWL0(rwl[0]), .RWL1(rwl[1]), .RWL2(rwl[2]), .RWL3(rwl[3]),
         .RWL4(rwl[4]), .RWL5(rwl[5]), .RWL6(rwl[6]), .RWL7(rwl[7]),
-        .VDD(supply_high), .VSS(supply_low)
+        .VDDC(supply_high), .VSS(supply_low)
     );
 
     initial begin

@@ -13,6 +13,9 @@ KEYS = ["cell", "generator", "row", "tile", "strap", "tap_distance", "rows", "co
 RING_KEYS = ["type", "width", "contact_pitch"]
 # The tile's port order, as its xschem schematic numbers its pins
 TILE_PORTS = ("WBL", "RBL", "WWL", "RWL", "VDD", "VSS")
+# The tiles' VDD is the array's own cell supply, so that the write assist
+# outside the array can lower it while a write is on.
+SUPPLY = "VDDC"
 
 
 def read(entry, root):
@@ -47,7 +50,7 @@ def read(entry, root):
 def ports(words, bits):
     return ([f"WBL{bit}" for bit in range(bits)] + [f"RBL{bit}" for bit in range(bits)]
             + [f"WWL{word}" for word in range(words)] + [f"RWL{word}" for word in range(words)]
-            + ["VDD", "VSS"])
+            + [SUPPLY, "VSS"])
 
 
 def arrange(entry, root, canvas):
@@ -69,7 +72,7 @@ def draw(entry, root, layout=None):
     tiler.through_straps(canvas, plan, strap)
     tiler.word_line_pins(canvas, plan)
     tiler.bitline_pins(canvas, plan)
-    tiler.supplies(canvas, plan, tile, strap)
+    tiler.supplies(canvas, plan, tile, strap, SUPPLY)
     _, (made,) = built(entry, root, plan)
     ring.placed(canvas, made, f"{entry['cell']}.ring")
     canvas.box("boundary", 0, 0, plan.width, plan.height)
@@ -109,10 +112,10 @@ def netlist(entry, root):
     for word in range(words):
         for bit in range(bits):
             nets = {"WBL": f"WBL{bit}", "RBL": f"RBL{bit}", "WWL": f"WWL{word}", "RWL": f"RWL{word}",
-                    "VDD": "VDD", "VSS": "VSS"}
+                    "VDD": SUPPLY, "VSS": "VSS"}
             lines.append(f"Xbit_{word}_{bit} {' '.join(nets[port] for port in TILE_PORTS)} {entry['tile']}")
     for index in range(len(plan.straps)):
         for bit in range(bits):
-            lines.append(f"Xstrap_{index}_{bit} VDD VSS {entry['strap']}")
+            lines.append(f"Xstrap_{index}_{bit} {SUPPLY} VSS {entry['strap']}")
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -12,7 +12,7 @@ from wicklay.views import spice
 KEYS = ["cell", "generator", "row", "tap_distance", "array", "assist"]
 PITCH = route.PITCH
 # Nets that the block joins between the array and the assist
-JOINED = {"VDD": "VDDC", "VSS": "VSS"}
+JOINED = {"VDDC": "VDDC", "VSS": "VSS"}
 
 
 def read(entry, root):
@@ -57,7 +57,7 @@ def draw(entry, root, layout=None, generate=None):
     canvas.place(core.cell, 0, 0)
     canvas.place(assist.cell, 0, lift)
 
-    # Array pins, with its VDD renamed the cell supply
+    # Array pins but the supplies
     for net, shapes in core.pins.items():
         if net in JOINED:
             continue

@@ -199,7 +199,7 @@ def plan(words, bits, tile, strap, distance, ring):
     p.word_lines = lines
     p.levels = max(line.level for line in lines) + 1
 
-    # Height: jogs below the core, the VDD via above it
+    # Height: jogs below the core, the supply via above it
     below = LEVEL + (p.levels - 1) * LEVEL_PITCH + ALONG_1 + CLEAR
     p.core_y = tech.snap(ring + below)
     core_top = p.core_y + bits * height
@@ -274,15 +274,15 @@ def bitline_pins(canvas, p):
         canvas.pin("met2", line.net, OFFSET - PIN, line.pin - PIN, OFFSET + PIN, line.pin + PIN)
 
 
-def supplies(canvas, p, tile, strap):
-    """VDD rails joined on a bus beside the left straps, VSS bars joined to the ring."""
+def supplies(canvas, p, tile, strap, supply):
+    """The straps' VDD rails on a supply bus beside the left straps, VSS bars joined to the ring."""
     width, height = tile.size
     strap_width = strap.size[0]
     bus = tech.snap(p.ring + CLEAR + ACROSS_1)
     first = p.core_x + p.straps[0][0]
     core_top = p.core_y + p.bits * height
 
-    # VDD rails onto the bus
+    # Supply rails onto the bus
     (vdd,) = [box for layer, box in strap.pins["VDD"] if layer == "met2"]
     lowest = None
     for bit in range(p.bits):
@@ -291,18 +291,18 @@ def supplies(canvas, p, tile, strap):
             y0, y1 = height - y1, height - y0
         y0, y1 = p.core_y + bit * height + y0, p.core_y + bit * height + y1
         lowest = y0 if lowest is None else min(lowest, y0)
-        canvas.box("met2", bus - ACROSS_2, y0, first + INTO, y1, "VDD")
+        canvas.box("met2", bus - ACROSS_2, y0, first + INTO, y1, supply)
         for y in vias(y0, y1):
             canvas.via(bus, y)
     top = tech.snap(core_top + LEVEL)
-    canvas.box("met1", bus - ACROSS_1, lowest, bus + ACROSS_1, top + ALONG_1, "VDD")
+    canvas.box("met1", bus - ACROSS_1, lowest, bus + ACROSS_1, top + ALONG_1, supply)
 
-    # VDD pin on the top edge
+    # Supply pin on the top edge
     pin = grid_at_or_above(bus)
     canvas.via(bus, top)
-    canvas.box("met2", bus - ALONG_2, top - ACROSS_2, max(pin + WIRE, bus + ALONG_2), top + ACROSS_2, "VDD")
-    canvas.box("met2", pin - WIRE, top - ACROSS_2, pin + WIRE, p.height - OFFSET + PIN, "VDD")
-    canvas.pin("met2", "VDD", pin - PIN, p.height - OFFSET - PIN, pin + PIN, p.height - OFFSET + PIN)
+    canvas.box("met2", bus - ALONG_2, top - ACROSS_2, max(pin + WIRE, bus + ALONG_2), top + ACROSS_2, supply)
+    canvas.box("met2", pin - WIRE, top - ACROSS_2, pin + WIRE, p.height - OFFSET + PIN, supply)
+    canvas.pin("met2", supply, pin - PIN, p.height - OFFSET - PIN, pin + PIN, p.height - OFFSET + PIN)
 
     # VSS bars of the end straps down and up onto the ring
     (bar,) = [box for layer, box in strap.nets["VSS"] if layer == "met1" and box[3] - box[1] >= height - 1e-6]

@@ -16,7 +16,7 @@ BODY = """\
     wire [COLUMNS-1:0] wbl     = {{{wbl}}};
     wire [ROWS-1:0]    wwl     = {{{wwl}}};
     wire [ROWS-1:0]    rwl     = {{{rwl}}};
-    wire               powered = VDD === 1'b1 && VSS === 1'b0;
+    wire               powered = VDDC === 1'b1 && VSS === 1'b0;
 
     // QB of every cell, word after word
     reg [ROWS*COLUMNS-1:0] stored;
@@ -92,11 +92,11 @@ def read(entry):
 def ports(rows, columns):
     return ([f"WBL{bit}" for bit in range(columns)] + [f"RBL{bit}" for bit in range(columns)]
             + [f"WWL{word}" for word in range(rows)] + [f"RWL{word}" for word in range(rows)]
-            + ["VDD", "VSS"])
+            + ["VDDC", "VSS"])
 
 
 def direction(port):
-    if port.startswith("RBL") or port in ("VDD", "VSS"):
+    if port.startswith("RBL") or port in ("VDDC", "VSS"):
         return "inout"
     return "input"
 

@@ -31,7 +31,7 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
 | `example_pfet`, `example_nfet`, `example_pair`, `example_strap`, `example_ring`, `example_ring_x` in `examples/cells/` | block, primitive of a user's folder | typed out by its generator |
 
-An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDD and VSS on the top edge.
+An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDDC and VSS on the top edge. The cells hang on the array's own supply VDDC, which the write assist lowers while a write is on.
 
 `python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.5.
 
