@@ -11,10 +11,26 @@ vss    vss   0  0
 
 * Loads of the 8x8 array less the block's own cells (60 cells on VDDC, 6
 * cells on the selected word line, 8 on each other word line), measured on
-* the extracted array_8x8 at tt, 1.8 V and 27 C (study/assist, loads)
-.param cvddc = 377f
+* the extracted array_8x8 at tt, 1.8 V and 27 C (study/assist, loads).
+* cvddc is the 60 cells' 377 fF less the 36 fF that their leakage devices
+* below already put on VDDC.
+.param cvddc = 341f
 .param cword = 20.2f
 .param cline = 27.0f
+
+* Leakage of the 60 cells by their off devices, 30 cells holding a 1 and 30
+* a 0, so that it follows corner and temperature. Keep in step with LEAKAGE
+* in study/assist/run.
+.subckt cell_leakage vddc vss
+xpd1 vddc vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=30
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd2 vddc vss vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 m=30
++ ad=0.2378 as=0.2378 pd=2.22 ps=2.22
+xpu1 vss vddc vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=30
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2 vss vddc vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 m=30
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
 
 * ---------------------------------------------------------------------------
 * Word-line drivers
@@ -54,6 +70,7 @@ xw5 vss  wl5  vdd vwl vss assisted_driver
 xw6 vss  wl6  vdd vwl vss assisted_driver
 xw7 vss  wl7  vdd vwl vss assisted_driver
 cvddc  vddc  0  {cvddc}
+xleak  vddc  vss cell_leakage
 cwwl0  wwl0  0  {cword}
 cwwl1  wwl1  0  {cline}
 cwl2   wl2   0  {cline}

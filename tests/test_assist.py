@@ -96,6 +96,14 @@ def test_wells_apart_and_the_boost_well_holds_only_pr(sandbox):
     assert sum(len(boxes) for boxes in held) == sum(sizes[name]["fingers"] for name in pfets)
 
 
+def test_divider_is_two_pfets_over_the_write_switch():
+    upper, lower, switch = (assist.DEVICES[name] for name in ("PH2", "PL", "ND"))
+    assert (upper[0], lower[0], switch[0]) == ("pfet", "pfet", "nfet")
+    assert upper[1] == lower[3] == "VDDC"
+    assert lower[1] == switch[1] == "DIV" and switch[2] == "WE"
+    assert "DIV" not in assist.PORTS and "DIV" in assist.RIGHT_JOINS
+
+
 def test_bottom_pins_are_the_lowest_metal(sandbox):
     cell = open_gds(build(sandbox, NAME))
     metal = db.Region(cell.begin_shapes_rec(cell.layout().find_layer(69, 20)))

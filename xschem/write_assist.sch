@@ -18,7 +18,7 @@ N 480 -450 480 -480 {lab=VDD}
 N 480 -390 480 -360 {lab=VDDC}
 N 480 -420 540 -420 {lab=VDD}
 N 440 -420 380 -420 {lab=VSS}
-N 220 -270 220 -300 {lab=VDDC}
+N 220 -270 220 -300 {lab=DIV}
 N 220 -210 220 -180 {lab=VSS}
 N 220 -240 280 -240 {lab=VSS}
 N 180 -240 120 -240 {lab=WE}
@@ -46,6 +46,10 @@ N 480 130 480 100 {lab=PLATE}
 N 480 190 480 220 {lab=VSS}
 N 480 160 540 160 {lab=VSS}
 N 440 160 380 160 {lab=BSTN}
+N 480 -270 480 -300 {lab=VDDC}
+N 480 -210 480 -180 {lab=DIV}
+N 480 -240 540 -240 {lab=VDD}
+N 440 -240 380 -240 {lab=VSS}
 C {devices/iopin.sym} 0 -440 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 0 -400 0 1 {name=p2 lab=VDDC sim_pinnumber=2}
 C {devices/iopin.sym} 0 -360 0 1 {name=p3 lab=VSS sim_pinnumber=3}
@@ -80,9 +84,23 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 200 -240 0 0 {name=ND
-L=3.00
+C {sky130_fd_pr/pfet_01v8.sym} 460 -240 0 0 {name=PL
+L=0.15
 W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -240 0 0 {name=ND
+L=0.15
+W=1.00
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +142,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -20 0 0 {name=MP1
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +184,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 160 0 0 {name=MN2
 L=0.15
-W=1.00
+W=2.00
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,7 +204,7 @@ C {devices/lab_pin.sym} 480 -480 3 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -360 3 0 {name=l6 sig_type=std_logic lab=VDDC}
 C {devices/lab_pin.sym} 540 -420 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 -420 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -300 3 1 {name=l9 sig_type=std_logic lab=VDDC}
+C {devices/lab_pin.sym} 220 -300 3 1 {name=l9 sig_type=std_logic lab=DIV}
 C {devices/lab_pin.sym} 220 -180 3 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -240 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -240 0 0 {name=l12 sig_type=std_logic lab=WE}
@@ -214,3 +232,7 @@ C {devices/lab_pin.sym} 480 100 3 1 {name=l33 sig_type=std_logic lab=PLATE}
 C {devices/lab_pin.sym} 480 220 3 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 160 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l36 sig_type=std_logic lab=BSTN}
+C {devices/lab_pin.sym} 480 -300 3 1 {name=l37 sig_type=std_logic lab=VDDC}
+C {devices/lab_pin.sym} 480 -180 3 0 {name=l38 sig_type=std_logic lab=DIV}
+C {devices/lab_pin.sym} 540 -240 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l40 sig_type=std_logic lab=VSS}

@@ -22,20 +22,22 @@
 .option seed=1 
 .temp 27
 .param vdd=1.8
-vd  d  0 1.6
-vg  g  0 1.8
-xnd d g 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=3.0
-xnd2 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=3.0
-vs  s  0 1.8
+* PL with its source at VDDC for a 270 mV dip, its drain at DIV 80 mV
+* above VSS and its body on VDD; PH2 at 50 mV across its four fingers
+vs  s  0 1.53
+vdiv div 0 0.08
+vb  b  0 1.8
+xpl div 0 s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+vh  h  0 1.8
 vsd dp 0 1.75
-xp1 dp 0 s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
-xp2 dp 0 s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
-xp3 dp 0 s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
-xp4 dp 0 s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
+xp1 dp 0 h h sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
+xp2 dp 0 h h sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
+xp3 dp 0 h h sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
+xp4 dp 0 h h sky130_fd_pr__pfet_01v8 w=1.0 l=0.5
 .control
 set num_threads=1
 op
-print -i(vd) i(vsd)
+print -i(vs) i(vsd)
 let r = 0.05/i(vsd)
 print r
 .endc

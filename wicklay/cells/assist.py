@@ -17,7 +17,8 @@ SIZE_KEYS = ["w", "l", "fingers"]
 DEVICES = {
     "PH1": ("pfet", "VDDC",  "WE",   "VDD",   "VDD"),
     "PH2": ("pfet", "VDDC",  "VSS",  "VDD",   "VDD"),
-    "ND":  ("nfet", "VDDC",  "WE",   "VSS",   "VSS"),
+    "PL":  ("pfet", "DIV",   "VSS",  "VDDC",  "VDD"),
+    "ND":  ("nfet", "DIV",   "WE",   "VSS",   "VSS"),
     "PR":  ("pfet", "VWL",   "PLATE", "VDD",  "VWL"),
     "CB":  ("nfet", "PLATE", "VWL",  "PLATE", "VSS"),
     "MP1": ("pfet", "BSTN",  "BST",  "VDD",   "VDD"),
@@ -29,12 +30,12 @@ PORTS = ["VDD", "VDDC", "VSS", "WE", "BST", "VWL"]
 
 # Rows from left to right, one list a well or substrate region, each led
 # by its tap, named by kind and net. PR's well holds its own body, VWL.
-UPPER = [["ntap:VDD", "PH2", "PH1", "MP1", "MP2"], ["ntap:VWL", "PR"]]
+UPPER = [["ntap:VDD", "PH2", "PL", "PH1", "MP1", "MP2"], ["ntap:VWL", "PR"]]
 LOWER = [["ptap:VSS", "MN1", "ND", "MN2", "CB"]]
 
 # Joins between channels, outside the rows, from the rows outwards
 LEFT_JOINS = ["VSS"]
-RIGHT_JOINS = ["VDDC", "PLATE", "BSTN", "VWL"]
+RIGHT_JOINS = ["VDDC", "BSTN", "PLATE", "DIV", "VWL"]
 
 # Edge and channel of each pin. A bottom pin sits on the lowest track at
 # the foot of its net's join, so that the array below reaches it on met2.
