@@ -14,9 +14,12 @@ from wicklay.measure import pattern
 from wicklay.measure.__main__ import main as post_main
 from wicklay.measure.wrdata import MeasureError, only
 
-VDD  = 1.8
-STEP = pattern.GAP
-HELD = 3
+VDD    = 1.8
+STEP   = pattern.GAP
+HELD   = 3
+DIP    = 0.2
+LIFT   = 0.1
+STATIC = 80e-6
 
 # ---------------------------------------------------------------------------
 # Ideal tables
@@ -34,6 +37,8 @@ def ideal(data=pattern.DATA, held=None, also=None, reopened=(), step=STEP):
     """
     time = np.arange(0.0, pattern.stop(data) + step / 2, step)
     columns = {"time": time * pattern.NS, "vdd": np.full_like(time, VDD)}
+    for name, value in (("vddc", VDD), ("vwl", VDD), ("we", 0.0), ("i_assist", 0.0), ("i_rail", 0.0)):
+        columns[name] = np.full_like(time, value)
     for name in ("wwl", "rwl"):
         for word in range(pattern.WORDS):
             columns[f"{name}{word}"] = np.zeros_like(time)
@@ -57,16 +62,23 @@ def ideal(data=pattern.DATA, held=None, also=None, reopened=(), step=STEP):
         for index in range(pattern.BITS):
             columns[f"wbl{index}"][time >= cycle.start + STEP] = (1 - pattern.bit(din, index)) * VDD
         if cycle.kind == "write":
+            enabled = (time >= cycle.enable[0] + STEP) & (time <= cycle.enable[1])
+            columns["we"][enabled] = VDD
+            columns["vddc"][enabled] = VDD - DIP
+            columns["i_assist"][enabled] = STATIC
+            columns["vwl"][(time >= cycle.boost[0] + STEP) & (time <= cycle.boost[1])] = VDD + LIFT
             if word != held:
-                columns[f"wwl{word}"][on] = VDD
+                columns[f"wwl{word}"][on] = columns["vwl"][on]
                 write(word, din, cycle.on + STEP)
             if word in also:
                 write(also[word], din, cycle.on + STEP)
         else:
             columns[f"rwl{word}"][on] = VDD
+            # RBL of a 0 stays down until the precharge returns
+            discharged = (time >= cycle.on + STEP) & (time <= cycle.off + pattern.RESTORE)
             for index in range(pattern.BITS):
                 if not states[(word, index)][np.argmax(on)]:
-                    columns[f"rbl{index}"][on] = 0.0
+                    columns[f"rbl{index}"][discharged] = 0.0
             if word in reopened:
                 columns[f"wwl{word}"][on] = VDD
                 write(word, din, cycle.on + 2 * STEP)
@@ -174,21 +186,60 @@ def test_no_source_drives_a_line_directly():
                 assert not node.startswith(("wwl", "rwl", "wbl", "rbl")) or node.endswith("_in"), line
 
 
+def source_points(deck, name):
+    """(time in ns, level) of a PWL source of the deck; {vdd} reads as VDD."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+    words = line[line.index("(") + 1:line.index(")")].split()
+    levels = {"0": 0.0, "{vdd}": VDD, "{vdd-0.15}": VDD - 0.15}
+    return [(float(time.rstrip("n")), levels[value]) for time, value in zip(words[::2], words[1::2])]
+
+
+def level_at(points, time):
+    times, levels = zip(*points)
+    return float(np.interp(time, times, levels))
+
+
 def test_droop_is_low_through_every_word_line():
-    deck = pattern.deck(True)
-    source = next(line for line in deck.splitlines() if line.startswith("vdd "))
-    assert "{vdd-0.15}" in source
-    words = source[source.index("(") + 1:source.index(")")].split()
-    delay, rise, fall, width, period = (float(word.rstrip("n")) for word in words[2:])
+    points = source_points(pattern.deck(True), "vdd")
+    low = VDD - 0.15
     for cycle in pattern.schedule():
-        offset = cycle.start - pattern.LEAD
-        low_from = delay + offset + rise
-        low_to = delay + offset + rise + width
-        assert low_from <= cycle.on and cycle.off + pattern.EDGE <= low_to
+        window = cycle.enable if cycle.kind == "write" else (cycle.on, cycle.off)
+        for time in np.arange(window[0] + pattern.DROP + pattern.EDGE, window[1] + pattern.EDGE, 0.01):
+            assert level_at(points, time) == pytest.approx(low), (cycle, time)
         # the cells are sampled on the low level, and VDD is high as the next cycle starts
-        assert cycle.sample <= low_to
-        assert low_to + fall <= cycle.start + pattern.CYCLE
-    assert period == pattern.CYCLE
+        assert level_at(points, cycle.sample) == pytest.approx(low)
+        assert level_at(points, cycle.end) == pytest.approx(VDD)
+        assert level_at(points, cycle.start) == pytest.approx(VDD)
+
+
+def test_enable_holds_every_write_word_line():
+    deck = pattern.deck(False)
+    enable = source_points(deck, "vwe")
+    boost = source_points(deck, "vbst")
+    for cycle in pattern.schedule():
+        if cycle.kind == "read":
+            assert level_at(enable, (cycle.on + cycle.off) / 2) == 0.0
+            assert level_at(boost, (cycle.on + cycle.off) / 2) == 0.0
+            continue
+        rise, fall = cycle.enable
+        assert rise + pattern.EDGE < cycle.on and fall > cycle.off + pattern.EDGE
+        assert level_at(enable, cycle.on) == VDD and level_at(enable, cycle.off + pattern.EDGE) == VDD
+        assert level_at(enable, cycle.sample) == 0.0
+        # the boost lies inside the word line's pulse
+        assert cycle.on < cycle.boost[0] and cycle.boost[1] + pattern.EDGE < cycle.off
+
+
+def test_every_driver_hangs_on_the_one_supply():
+    for droop in (False, True):
+        lines = pattern.deck(droop).splitlines()
+        assert "vassist vdd vdd_assist 0" in lines
+        assert "xassist vdd_assist vddc vss we bst vwl write_assist" in lines
+        assert "vrail   vwl vwl_drivers 0" in lines
+        for line in lines:
+            if line.startswith("x") and "pattern_inverter" in line:
+                rail = line.split()[3]
+                final_word = line.startswith("xwwl") and line.split()[0].endswith("b")
+                assert rail == ("vwl_drivers" if final_word else "vdd"), line
 
 
 def test_plain_deck_has_steady_supply():
@@ -202,7 +253,7 @@ def test_deck_names_no_listed_cell_but_the_array():
     deck = pattern.deck(False)
     used = {[word for word in line.split() if "=" not in word][-1]
             for line in deck.splitlines() if line.startswith("x")}
-    assert used & listed == {"array_8x8"}
+    assert used & listed == {"array_8x8", "write_assist"}
 
 # ---------------------------------------------------------------------------
 # Judge
@@ -219,7 +270,7 @@ def test_one_wrong_read_bit_of_a_one(tmp_path):
     columns = ideal()
     # word 0 holds 0x55, so bit 0 reads 1; pull it down
     read = cycle_of("read", 0)
-    columns["rbl0"][span(columns, read.on + STEP, read.off)] = 0.0
+    columns["rbl0"][span(columns, read.on + STEP, read.off + pattern.RESTORE)] = 0.0
     assert errors_of(columns, tmp_path) == {("wrong_read", 0, 0)}
 
 
@@ -235,7 +286,7 @@ def test_read_threshold_is_half_the_supply(tmp_path):
     read = cycle_of("read", 0)
     for level, wrong in ((VDD / 2 + 0.001, False), (VDD / 2 - 0.001, True)):
         columns = ideal()
-        columns["rbl0"][span(columns, read.on + STEP, read.off)] = level
+        columns["rbl0"][span(columns, read.on + STEP, read.off + pattern.RESTORE)] = level
         assert (("wrong_read", 0, 0) in errors_of(columns, tmp_path)) == wrong
 
 
@@ -251,9 +302,9 @@ def test_one_unflipped_write(tmp_path):
 def test_cell_flipped_back_after_its_write_is_a_wrong_read(tmp_path):
     columns = ideal()
     write = cycle_of("write", 2)
-    hold(columns, 2, 0, 0, span(columns, write.start + pattern.CYCLE + 1, pattern.stop()))
+    hold(columns, 2, 0, 0, span(columns, write.end + 1, pattern.stop()))
     read = cycle_of("read", 2)
-    columns["rbl0"][span(columns, read.on + STEP, read.off)] = 0.0
+    columns["rbl0"][span(columns, read.on + STEP, read.off + pattern.RESTORE)] = 0.0
     assert errors_of(columns, tmp_path) == {("wrong_read", 2, 0)}
 
 
@@ -419,38 +470,81 @@ def test_garbled_table_fails(tmp_path):
 
 
 def drooped(columns, by):
-    """The supply lowered through every word line, and the drivers with it."""
-    columns["vdd"] = columns["vdd"] - by
+    """The supply lowered through every word line, with the assist's rails and the drivers."""
+    for name in ("vdd", "vddc", "vwl"):
+        columns[name] = columns[name] - by
     for name in columns:
-        if name.startswith(("wwl", "wbl", "rwl")):
+        if name.startswith(("wbl", "rwl")):
             columns[name] = np.minimum(columns[name], columns["vdd"])
+        if name.startswith("wwl"):
+            columns[name] = np.minimum(columns[name], columns["vwl"])
     return columns
 
 
 def test_levels_follow_drooped_supply(tmp_path):
     _, levels = judged(drooped(ideal(), 0.15), tmp_path)
-    assert levels[("write", 0)]["wwl"] == pytest.approx(1.65)
+    assert levels[("write", 0)]["wwl"] == pytest.approx(1.65 + LIFT)
+    assert levels[("write", 0)]["rail"] == pytest.approx(1.65 + LIFT)
+    assert levels[("write", 0)]["vwl"] == pytest.approx(1.65)
     assert levels[("write", 0)]["wbl"] == pytest.approx(1.65)
     assert levels[("write", 0)]["vdd"] == pytest.approx(1.65)
     assert levels[("read", 0)]["rwl"] == pytest.approx(1.65)
+    assert levels[("read", 0)]["vwl"] == pytest.approx(1.65)
 
 
-@pytest.mark.parametrize("line", ["wwl3", "wbl0"])
-def test_line_above_drooped_supply_fails(line, tmp_path):
+# (line raised, window, message): WWL over its rail in the tail, WBL over
+# VDD in the tail, VWL over VDD before the word line
+RAISED = {
+    "wwl3": ("tail", "WWL reaches 1.752 V in the write of word 3, above the 1.75 V of its drivers' rail VWL"),
+    "wbl0": ("tail", "WBL reaches 1.652 V in the write of word 3, above the 1.65 V of its drivers' supply"),
+    "vwl":  ("idle", "VWL reaches 1.652 V in the write of word 3, above the 1.65 V of VDD before the word line"),
+}
+
+
+def raise_line(columns, line, by):
     # word 3 holds 0x96: WBL is high on bit 0
-    columns = drooped(ideal(), 0.15)
     write = cycle_of("write", 3)
-    columns[line][span(columns, write.on, write.off)] = 1.65 + pattern.SLACK + 0.001
+    window, _ = RAISED[line]
+    first, last = (write.settled, write.off) if window == "tail" else write.idle
+    inside = span(columns, first - STEP, last + STEP)
+    columns[line][inside] = (columns["vwl"] if line == "wwl3" else columns["vdd"])[inside] + by
+    return columns
+
+
+@pytest.mark.parametrize("line", sorted(RAISED))
+def test_line_above_drooped_supply_fails(line, tmp_path):
+    columns = raise_line(drooped(ideal(), 0.15), line, pattern.SLACK + 0.001)
     path = write_table(columns, tmp_path / "pattern.txt")
-    with pytest.raises(MeasureError, match=f"{line[:3].upper()} reaches"):
+    with pytest.raises(MeasureError, match=RAISED[line][1]):
         pattern.figures(path)
 
 
-def test_line_within_slack_passes(tmp_path):
-    columns = drooped(ideal(), 0.15)
-    write = cycle_of("write", 3)
-    columns["wwl3"][span(columns, write.on, write.off)] = 1.65 + pattern.SLACK - 0.0005
+@pytest.mark.parametrize("line", sorted(RAISED))
+def test_line_within_slack_passes(line, tmp_path):
+    columns = raise_line(drooped(ideal(), 0.15), line, pattern.SLACK - 0.0005)
     assert pattern.figures(write_table(columns, tmp_path / "pattern.txt"))["errors"] == 0
+
+
+def test_boosted_word_line_on_its_rail_passes(tmp_path):
+    _, levels = judged(ideal(), tmp_path)
+    assert levels[("write", 2)]["wwl"] == pytest.approx(VDD + LIFT)
+    assert pattern.figures(write_table(ideal(), tmp_path / "pattern.txt"))["wwl2_high_v"] == pytest.approx(VDD + LIFT)
+
+
+def test_rail_left_on_the_undrooped_supply_fails(tmp_path):
+    # a rail that does not droop sits 150 mV over VDD before every word line
+    columns = drooped(ideal(), 0.15)
+    columns["vwl"] = columns["vwl"] + 0.15
+    with pytest.raises(MeasureError, match="VWL reaches 1.8 V in the write of word 0"):
+        pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+
+
+def test_rail_above_supply_in_a_read_fails(tmp_path):
+    columns = ideal()
+    read = cycle_of("read", 4)
+    columns["vwl"][span(columns, read.settled - STEP, read.off + STEP)] = VDD + pattern.SLACK + 0.001
+    with pytest.raises(MeasureError, match="VWL reaches 1.802 V in the read of word 4, above the 1.8 V of VDD"):
+        pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -469,9 +563,10 @@ def test_line_above_supply_for_a_share_of_the_tail(share, fails):
     # the level is what the line stays at or under for 90 % of the pulse's tail
     columns = ideal(step=0.01)
     write = cycle_of("write", 2)
-    columns["wwl2"][span(columns, write.off - (write.off - write.settled) * share, write.off)] = VDD + 0.05
+    # word 2 holds 0x0f: WBL is high on bits 4 to 7
+    columns["wbl4"][span(columns, write.off - (write.off - write.settled) * share, write.off)] = VDD + 0.05
     _, levels = pattern.judge(columns)
-    assert (levels[("write", 2)]["wwl"] > VDD + pattern.SLACK) == fails
+    assert (levels[("write", 2)]["wbl"] > VDD + pattern.SLACK) == fails
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the level is judged on the pulse's last 1 ns, because the "
@@ -490,7 +585,7 @@ def test_read_word_line_above_supply_fails(tmp_path):
     read = cycle_of("read", 5)
     columns["rwl5"][span(columns, read.on, read.off)] = 1.65 + pattern.SLACK + 0.001
     path = write_table(columns, tmp_path / "pattern.txt")
-    with pytest.raises(MeasureError, match="RWL reaches 1.652 V in the read of word 5"):
+    with pytest.raises(MeasureError, match="RWL reaches 1.652 V in the read of word 5, above the 1.65 V"):
         pattern.figures(path)
 
 
@@ -501,12 +596,149 @@ def test_read_word_line_level_is_printed(tmp_path):
 
 
 def test_edge_overshoot_is_not_the_level(tmp_path):
-    columns = ideal()
+    columns = ideal(step=0.01)
     write = cycle_of("write", 0)
-    first = np.argmax(columns["time"] >= (write.on + pattern.SETUP) * pattern.NS)
-    columns["wwl0"][first] = VDD + 0.02
+    first = np.argmax(columns["time"] >= (write.settled + 0.02) * pattern.NS)
+    columns["wwl0"][first] = VDD + LIFT + 0.02
     _, levels = judged(columns, tmp_path)
-    assert levels[("write", 0)]["wwl"] == pytest.approx(VDD)
+    assert levels[("write", 0)]["wwl"] == pytest.approx(VDD + LIFT)
+
+# ---------------------------------------------------------------------------
+# Energy of the assist
+# ---------------------------------------------------------------------------
+
+
+def test_assist_energy_is_static_current_over_enable(tmp_path):
+    # by hand: 80 uA from 1.8 V while WE is high, 6.9 ns of the table
+    found = pattern.figures(write_table(ideal(), tmp_path / "pattern.txt"))
+    write = cycle_of("write", 0)
+    hand = VDD * STATIC * (write.enable[1] - write.enable[0] - STEP) * pattern.NS / pattern.PJ
+    assert hand == pytest.approx(0.9936)
+    assert found["assist_pj"] == pytest.approx(hand, rel=0.02)
+    assert found["assist_dip_mv"] == pytest.approx(1000 * DIP)
+    assert found["assist_static_ua"] == pytest.approx(STATIC / pattern.UA)
+
+
+def test_charge_handed_to_the_rail_is_not_the_assist_own(tmp_path):
+    columns = ideal()
+    plain = pattern.figures(write_table(columns, tmp_path / "plain.txt"))["assist_pj"]
+    for cycle in pattern.schedule():
+        if cycle.kind == "write":
+            boosted = span(columns, cycle.boost[0] + 2 * STEP, cycle.boost[1] - STEP)
+            columns["i_assist"][boosted] += 50e-6 * (VDD + LIFT) / VDD
+            columns["i_rail"][boosted] = 50e-6
+    assert pattern.figures(write_table(columns, tmp_path / "rail.txt"))["assist_pj"] == pytest.approx(plain)
+
+
+@pytest.mark.parametrize("words", [(2, 5), (5, 2)])
+def test_greatest_write_energy_is_reported(words, tmp_path):
+    columns = ideal()
+    for word, extra in zip(words, (20e-6, 40e-6)):
+        write = cycle_of("write", word)
+        columns["i_assist"][span(columns, write.on, write.off)] += extra
+    found = pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+    base = VDD * STATIC * (6.9 * pattern.NS) / pattern.PJ
+    assert found["assist_max_pj"] == pytest.approx(base + VDD * 40e-6 * 5e-9 / pattern.PJ, rel=0.02)
+    assert found["assist_pj"] == pytest.approx(base + VDD * 60e-6 * 5e-9 / pattern.PJ / 8, rel=0.02)
+
+
+@pytest.mark.parametrize("words", [(1, 6), (6, 1)])
+def test_least_dip_is_reported(words, tmp_path):
+    columns = ideal()
+    for word, kept in zip(words, (0.05, 0.12)):
+        write = cycle_of("write", word)
+        columns["vddc"][span(columns, write.on, write.off + STEP)] = VDD - kept
+    found = pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+    assert found["assist_dip_min_mv"] == pytest.approx(50)
+    assert found["assist_dip_mv"] == pytest.approx((6 * 1000 * DIP + 50 + 120) / 8)
+
+
+def test_missing_assist_current_fails(tmp_path):
+    columns = ideal()
+    del columns["i_assist"]
+    with pytest.raises(MeasureError, match="no column i_assist"):
+        pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+
+
+# ---------------------------------------------------------------------------
+# Read and recharge times
+# ---------------------------------------------------------------------------
+
+# Bit 4 is a 0 in words 2 and 5, and a 1 in the words read after them
+SLOW = 4
+FINE = 0.01
+
+
+def ramp(columns, word, fall, rise, index=SLOW):
+    """RBL of a read of a 0 at half VDD fall ns after the word line's edge, and at RECHARGED of VDD rise ns after the precharge's."""
+    read = cycle_of("read", word)
+    time, vdd = columns["time"] / pattern.NS, columns["vdd"]
+    rbl = columns[f"rbl{index}"]
+    precharge = read.off + pattern.RESTORE
+    down = span(columns, read.on, precharge)
+    rbl[down] = np.clip(vdd[down] * (1 - (time[down] - read.on) / (2 * fall)), 0, None)
+    up = (time > precharge) & (time < read.end + pattern.SETUP)
+    rbl[up] = np.minimum(vdd[up], vdd[up] * pattern.RECHARGED * (time[up] - precharge) / rise)
+    return columns
+
+
+def timed(columns, tmp_path):
+    return pattern.read_times(only(write_table(columns, tmp_path / "pattern.txt")), pattern.DATA, "table")
+
+
+def test_read_and_recharge_times_are_taken_from_their_edges(tmp_path):
+    found = timed(ramp(ideal(step=FINE), 2, 0.3, 0.2), tmp_path)
+    assert found["read_ns"] == pytest.approx(0.3, abs=0.005)
+    assert found["recharge_ns"] == pytest.approx(0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("words", [(2, 5), (5, 2)])
+def test_slowest_read_and_recharge_are_reported(words, tmp_path):
+    columns = ideal(step=FINE)
+    for word, fall, rise in zip(words, (0.2, 0.35), (0.3, 0.15)):
+        ramp(columns, word, fall, rise)
+    found = timed(columns, tmp_path)
+    assert found["read_ns"] == pytest.approx(0.35, abs=0.005)
+    assert found["recharge_ns"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_read_time_takes_half_the_drooped_supply(tmp_path):
+    # half of 1.8 V would be passed at 0.273 ns on this ramp from 1.65 V
+    found = timed(ramp(drooped(ideal(step=FINE), 0.15), 2, 0.3, 0.2), tmp_path)
+    assert found["read_ns"] == pytest.approx(0.3, abs=0.005)
+
+
+# The precharge has RECHARGE + SETUP - EDGE before the next read's precharge turns off
+ROOM = pattern.RECHARGE + pattern.SETUP - pattern.EDGE
+
+
+@pytest.mark.parametrize("rise, fails", [(ROOM - 0.02, False), (ROOM + 0.02, True)])
+def test_recharge_must_end_before_the_next_read(rise, fails, tmp_path):
+    columns = ramp(ideal(step=FINE), 2, 0.2, rise)
+    if fails:
+        with pytest.raises(MeasureError, match="RBL4 is not back at 90% of VDD"):
+            timed(columns, tmp_path)
+    else:
+        assert timed(columns, tmp_path)["recharge_ns"] == pytest.approx(rise, abs=0.005)
+
+
+def test_read_that_never_falls_is_a_wrong_read_and_not_timed(tmp_path):
+    columns = ideal()
+    read = cycle_of("read", 2)
+    columns[f"rbl{SLOW}"][span(columns, read.on, read.end)] = VDD
+    found = pattern.figures(write_table(columns, tmp_path / "pattern.txt"))
+    assert found["wrong_read"] == 1
+    # every other read of a 0 is down one step after its word line's edge
+    assert found["read_ns"] == pytest.approx(STEP, abs=0.001)
+
+
+def test_no_read_falling_fails(tmp_path):
+    columns = ideal()
+    for index in range(pattern.BITS):
+        columns[f"rbl{index}"][:] = VDD
+    with pytest.raises(MeasureError, match="no read of a 0"):
+        timed(columns, tmp_path)
+
 
 # ---------------------------------------------------------------------------
 # Post script
@@ -523,7 +755,7 @@ def test_post_prints_counts_and_lists_errors(tmp_path, monkeypatch, capsys):
     assert printed["wrong_read"] == "8"
     assert printed["disturbed"] == "0"
     assert printed["lost"] == "0"
-    assert float(printed["wwl0_high_v"]) == pytest.approx(VDD)
+    assert float(printed["wwl0_high_v"]) == pytest.approx(VDD + LIFT)
     listed = (tmp_path / pattern.ERRORS).read_text().splitlines()
     assert f"unflipped word {HELD} bit 0" in listed
     assert len(listed) == 16
@@ -603,7 +835,7 @@ def schematic_deck(text, corner="tt"):
     """A bench of the array run on the schematic netlists, as signoff runs it on the extracted one."""
     title, _, body = text.partition("\n")
     spice = REPO / "build" / "spice"
-    includes = [spice / f"{name}.spice" for name in ("bitcell_asym6t", "strap_bitcell", "array_8x8")]
+    includes = [spice / f"{name}.spice" for name in ("bitcell_asym6t", "strap_bitcell", "array_8x8", "write_assist")]
     for path in includes:
         assert path.is_file(), f"{path} is missing: make all writes it"
     return "\n".join([title, models(corner), *(f".include {path}" for path in includes),
@@ -630,14 +862,17 @@ def test_held_word_line_counts_exactly_that_word(held_run):
 
 
 def test_held_word_line_levels_at_supply(held_run):
-    # a driver hanging on the 1.8 V rail settles at it, by hand
+    # drivers on the 1.8 V rail settle at it, by hand; the boosted rail carries
+    # each open word line, and the held one stays low
     _, levels = pattern.judge(only(held_run), path=held_run)
     for (kind, word), level in levels.items():
+        assert level["vwl"] == pytest.approx(VDD, abs=0.002)
         if kind == "read":
             assert level["rwl"] == pytest.approx(VDD, abs=0.002)
             continue
+        assert level["rail"] > VDD + 0.05
         if word != HELD:
-            assert level["wwl"] == pytest.approx(VDD, abs=0.002)
+            assert level["wwl"] == pytest.approx(level["rail"], abs=0.002)
         assert level["wbl"] == pytest.approx(VDD, abs=0.002)
     assert levels[("write", HELD)]["wwl"] < 0.01
 
@@ -648,6 +883,21 @@ def test_held_word_line_wrong_reads_match_verilog(held_run, tmp_path, cases):
     verilog = {(word, index) for word, index, value in verilog_reads(tmp_path, cases, HELD)
                if value != str(pattern.bit(pattern.DATA[word], index))}
     assert spice == verilog
+
+
+def test_enable_patch_holds_we_low_through_one_write(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(REPO / "benches" / "pattern_droop.sp", copy / "benches" / "pattern_droop.sp")
+    patch = REPO / "tests" / "faults" / "enable_held_low.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stdout + done.stderr
+    enable = source_points((copy / "benches" / "pattern_droop.sp").read_text(), "vwe")
+    for cycle in pattern.schedule():
+        if cycle.kind == "write":
+            middle = (cycle.on + cycle.off) / 2
+            assert level_at(enable, middle) == (0.0 if cycle.word == HELD else VDD), cycle
 
 
 # The write word line of word 0 opens again during the read of word 7

@@ -24,7 +24,8 @@ MAGIC = b"\x89PNG\r\n\x1a\n"
 def columns():
     """Word lines pulse in their cycles and every cell takes its written word."""
     time = np.linspace(0.0, pattern.stop(), ROWS)
-    found = {"time": time * pattern.NS, "vdd": np.full_like(time, VDD)}
+    found = {"time": time * pattern.NS, "vdd": np.full_like(time, VDD), "vddc": np.full_like(time, VDD),
+             "vwl": np.full_like(time, VDD)}
     for word in range(pattern.WORDS):
         found[f"wwl{word}"] = np.zeros_like(time)
         found[f"rwl{word}"] = np.zeros_like(time)

@@ -25,7 +25,8 @@ def below(count):
 def waves(path, word, bit):
     """Columns of the figure, time in ns."""
     block = only(path)
-    names = ["vdd", f"wwl{word}", f"rwl{word}", f"wbl{bit}", f"rbl{bit}", f"q_{word}_{bit}", f"qb_{word}_{bit}"]
+    names = ["vdd", "vddc", "vwl", f"wwl{word}", f"rwl{word}", f"wbl{bit}", f"rbl{bit}",
+             f"q_{word}_{bit}", f"qb_{word}_{bit}"]
     found = {name: column(block, name, path) for name in names}
     found["time"] = column(block, "time", path) / pattern.NS
     return found
@@ -34,11 +35,13 @@ def waves(path, word, bit):
 def panels(word, bit):
     """Axis label and traces of each panel, top down."""
     return [
-        ("word lines (V)", [(f"wwl{word}", f"WWL{word}", "tab:blue"),
+        ("word lines (V)", [("vwl", "VWL", "tab:orange"),
+                            (f"wwl{word}", f"WWL{word}", "tab:blue"),
                             (f"rwl{word}", f"RWL{word}", "tab:purple")]),
         ("WBL (V)",        [(f"wbl{bit}", f"WBL{bit}", "tab:red")]),
         ("RBL (V)",        [(f"rbl{bit}", f"RBL{bit}", "tab:green")]),
-        ("cell (V)",       [(f"q_{word}_{bit}", f"Q {word},{bit}", "tab:blue"),
+        ("cell (V)",       [("vddc", "VDDC", "tab:orange"),
+                            (f"q_{word}_{bit}", f"Q {word},{bit}", "tab:blue"),
                             (f"qb_{word}_{bit}", f"QB {word},{bit}", "tab:red")]),
     ]
 
