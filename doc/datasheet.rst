@@ -369,13 +369,14 @@ the outer tiles.
 
 The core is held in a p-tap guard ring 0.36 um wide, drawn by the ring
 primitive, whose outer edge is the block outline. The VSS bars of the end
-straps join the ring on met1. The VDD rails of the rows are joined on a met1
-bus between the ring and the left straps. Every signal leaves the ring on
-met2, and every pin is a 0.26 um met2 square over the ring with its centre
-on the met2 routing grid (pitch 0.46 um, offset 0.23 um). The bitlines leave
-on the left edge, each jogging to its nearest grid track, and the word lines
-leave on the bottom edge, each jogging right to the next track on a
-staircase of up to four levels. VDD and VSS are pinned on the top edge.
+straps join the ring on met1. The supply rails of the rows carry the cell
+supply VDDC and are joined on a met1 bus between the ring and the left
+straps. Every signal leaves the ring on met2, and every pin is a 0.26 um
+met2 square over the ring with its centre on the met2 routing grid (pitch
+0.46 um, offset 0.23 um). The bitlines leave on the left edge, each jogging
+to its nearest grid track, and the word lines leave on the bottom edge, each
+jogging right to the next track on a staircase of up to four levels. VDDC
+and VSS are pinned on the top edge.
 
 The ports of an array of R words and C bits are given in the table below.
 
@@ -386,9 +387,12 @@ WBL0 .. WBLC-1   input   write bitline of each bit
 RBL0 .. RBLC-1   inout   read bitline of each bit, precharged outside
 WWL0 .. WWLR-1   input   write word line of each word, active high
 RWL0 .. RWLR-1   input   read word line of each word, active high
-VDD              supply  1.8 V, cell supply
+VDDC             supply  1.8 V, cell supply
 VSS              ground  also the guard ring
 ===============  ======  =========================================
+
+VDDC is the supply of the cells, which the write assist lowers while a write
+is on.
 
 Every column of a word is written at once, so no cell is half-selected. The
 read is precharged. RBL must be at VDD before RWL rises.
@@ -399,7 +403,7 @@ read is precharged. RBL must be at VDD before RWL rises.
 
 The listed arrays are given in the table below. The figures come from one
 run of ``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit
-``2e9ede4``, in which both arrays passed drc (KLayout deck and Magic full
+``b42212d``, with the cells on VDDC, in which both arrays passed drc (KLayout deck and Magic full
 rules), lvs, pex and lef, and from ``python -m wicklay check`` on the same
 build. The wiring capacitance is sign-off's total of the capacitors that
 Magic extracts (capacitance only).
@@ -414,7 +418,7 @@ array_8x16  8      16    16.10 x 93.38  1530.85   547.2         50       2 a bit
 
 The core of each array is a whole number of tile pitches: 8 x 1.255 um of
 bitcells and 2 x 1.69 um of straps by the bits times 5.57 um. The rest of the
-outline is the ring, its clearance, the VDD bus and the word-line staircase,
+outline is the ring, its clearance, the VDDC bus and the word-line staircase,
 brought up to a whole number of grid pitches. An array of 8 words drawn with
 a tap distance of 5 um (three straps a bit) passed drc and lvs in a copy of
 the project, outside CI.
@@ -444,7 +448,7 @@ It models the write of a word while WWL is 1 (QB takes the complement of
 WBL), and a read that pulls RBL to 0 where the selected cell holds QB = 0 and
 otherwise leaves RBL undriven, so that several selected words give the wired
 AND. A word line that is neither 0 nor 1 makes every cell it could change
-unknown, and a supply other than VDD = 1 and VSS = 0 clears the array to
+unknown, and a supply other than VDDC = 1 and VSS = 0 clears the array to
 unknown. The module is written from the description's rows and columns and
 not from the tiler, so a test holds the pins of the GDS, the LEF and the
 typed netlist against it, by kind and by name.
@@ -453,16 +457,18 @@ typed netlist against it, by kind and by name.
 3.4 Write-and-read pattern
 --------------------------
 
-The extracted ``array_8x8`` is run through 16 cycles of 6 ns: the eight
-words are written in turn, then read back in the same order. Word k holds
-the byte given in the table below, as QB, bit 0 first. Every word mixes both
-values, so 32 writes take Q from 0 to 1 (the weak write of this cell) and 32
-take it from 1 to 0. No two words are equal or complements, so a write that
-also lands in another word changes a bit that is judged: in a word written
-later it leaves the preset before that word's own write, and in a word
-written earlier it changes a bit that is read back. Every bit reads a 1 right
-after a 0 and a 0 right after a 1. Before the first cycle every cell is set
-by ``.ic`` to the complement of its write.
+The extracted ``array_8x8`` on its cell supply VDDC, with the extracted
+``write_assist`` at its edge, is run through eight write cycles of 7.5 ns,
+one for each word in turn, and then eight read cycles of 1.5 ns that read
+the words back in the same order, after a lead of 1 ns (73 ns in all). Word
+k holds the byte given in the table below, as QB, bit 0 first. Every word
+mixes both values, so 32 writes take Q from 0 to 1 (the weak write of this
+cell) and 32 take it from 1 to 0. No two words are equal or complements, so
+a write that also lands in another word changes a bit that is judged: in a
+word written later it leaves the preset before that word's own write, and
+in a word written earlier it changes a bit that is read back. Every bit
+reads a 1 right after a 0 and a 0 right after a 1. Before the first cycle
+every cell is set by ``.ic`` to the complement of its write.
 
 ====  ====  ====  ====  ====  ====  ====  ====
 0     1     2     3     4     5     6     7
@@ -470,40 +476,76 @@ by ``.ic`` to the complement of its write.
 0x55  0xA3  0x0F  0x96  0x3C  0xE1  0x5A  0xC6
 ====  ====  ====  ====  ====  ====  ====  ====
 
-The lines are driven by transistor-level drivers of the testbench from pulse
-sources, and every driver and the precharge hang on the array's VDD. The
-drivers are given in the table below (L = 0.15 um).
+The lines are driven by transistor-level drivers of the testbench from
+pulse sources. Every driver, the precharge and the assist hang on the
+bench's one VDD node, which is the drooped node in ``pattern_droop``. The
+final stage of each write word-line driver has its source on the assist's
+rail VWL, so the selected word line follows the boost. The drivers are given
+in the table below (L = 0.15 um).
 
 =============  ==========================================  ==================
 line           driver                                      W n / p (um)
 =============  ==========================================  ==================
-WWL            two inverters                               0.42 / 0.84, then
+WWL            two inverters, the second on VWL            0.42 / 0.84, then
                                                            2.0 / 4.0
 RWL            two inverters                               0.42 / 0.84, then
                                                            1.0 / 2.0
+WE             two inverters                               0.42 / 0.84, then
+                                                           1.0 / 2.0
+BST            two inverters                               0.42 / 0.84, then
+                                                           0.42 / 0.84
 WBL            one inverter from DIN, so WBL is DIN's      2.0 / 4.0
                complement
 RBL            pfet to VDD, gate from one inverter         1.0, inverter
                                                            1.0 / 2.0
 =============  ==========================================  ==================
 
-The timing of a cycle, from its start, is given in the table below. Input
-edges take 50 ps. The write pulse is the 5 ns of the write assist's rows, so
-the same cycle serves the assisted array. The read pulse is 1 ns. At the
-start of the first read DIN takes the complement of word 7 and holds it
-through the reads, so that a write word line that opens during a read
-changes its word.
+The timing of each kind of cycle, from its start, is given in the tables
+below. Input edges take 50 ps. The write's word-line pulse is the 5 ns of
+the row ``assisted_write_time``, with WE and BST placed around it as in the
+write assist's own testbench (Section 4.2): WE rises 1 ns before the word
+line and falls 1 ns after it, and BST rises 2.5 ns into the pulse and falls
+0.2 ns before its end. At the start of the first read DIN takes the
+complement of word 7 and holds it through the reads, so that a write word
+line that opens during a read changes its word.
 
-=======================================  =============  =============
-event                                    write (ns)     read (ns)
-=======================================  =============  =============
-DIN to its next value                    0              held
-precharge off                            precharge on   0.45
-word line on (driver input)              0.5            0.5
-word line off (driver input)             5.5            1.5
-precharge on                             precharge on   1.75
-sample                                   5.85 (Q, QB)   1.5 (RBL)
-=======================================  =============  =============
+=======================================  =========
+event in a write cycle                   time (ns)
+=======================================  =========
+DIN to its next value, WE on             0
+word line on (driver input)              1.0
+BST on                                   3.5
+BST off                                  5.8
+word line off (driver input)             6.0
+WE off                                   7.0
+sample (Q, QB)                           7.35
+end of the cycle                         7.5
+=======================================  =========
+
+=======================================  =========
+event in a read cycle                    time (ns)
+=======================================  =========
+precharge off                            0.2
+word line on (driver input)              0.25
+sample (RBL)                             1.0
+word line off (driver input)             1.0
+precharge on                             1.25
+end of the cycle                         1.5
+=======================================  =========
+
+The read cycle is as short as the read driver, the precharge and the judge
+of the word-line levels allow. The post script prints ``read_ns``, the
+slowest time from a read word line's input edge to RBL at half VDD over the
+32 reads of a 0, and ``recharge_ns``, the slowest time from the precharge's
+input edge to RBL back at 90 % of VDD, and fails the run if a recharge is
+not done before the next read's precharge turns off, 0.45 ns later. RBL is
+at half VDD within 0.28 ns at every corner, but the pulse is 0.75 ns,
+because the level of RWL is judged over the last 0.25 ns of the pulse. A
+first try at a 0.5 ns pulse failed that judge on the schematic array at tt
+(RWL at 1.809 V, in the ringing that the trapezoidal rule leaves after the
+edge). Gear's method removed that ringing, but with it the extracted array
+failed the same judge at ss (RWL at 1.801 V in the read of word 0), so the
+testbenches keep the trapezoidal rule.
 
 Each sample is judged by ``python -m wicklay.measure pattern`` against the
 written words. The kinds of error are given in the table below. The figure
@@ -513,86 +555,129 @@ written words. The kinds of error are given in the table below. The figure
 kind          a cell or bit counts when
 ============  ===============================================================
 unflipped     QB is not on the written side of Q as the write word line's
-              input falls (5.5 ns) or at the write's sample (5.85 ns)
+              input falls (6.0 ns) or at the write's sample (7.35 ns)
 wrong_read    the read bit differs from the written one, RBL taken as 1
               above VDD/2
 disturbed     the cell has left its preset before its own write starts
 lost          the cell flipped at its write and read back right, but no
-              longer holds its word at the end of the run (96.85 ns)
+              longer holds its word at the end of the run (72.85 ns)
 ============  ===============================================================
 
 The post script also prints the high level of WWL and of the highest WBL in
-every write, and of RWL in every read, and fails the run where one is more
-than 1 mV above VDD. A level is the value that the line stays at or under
-for 90 % of the tail of its pulse, resampled evenly in time: the last 1 ns
-of a write and the last 0.5 ns of a read. Earlier in the pulse the flip of
-the cells couples into WWL and lifts it above its supply for a while (15 mV
-for 1.5 ns at ss, and 11 mV at 3.3 ns into the pulse at ss under the droop),
-which is not the level of the driver. A line above its supply only before
-that tail is not seen; this is a listed miss of the tests. The post script
-fails the run, and counts nothing, where a write's word line is above 10 %
-of VDD at its sample, where VDD at the sample differs from its level in the
-write by more than 5 mV, or where the table's time does not rise in steps
-of at most 0.1 ns.
+every write, and of RWL in every read, and fails the run where a line is
+more than 1 mV above its driver's supply: WWL against VWL, and WBL and RWL
+against VDD. It holds VWL to VDD in the 0.5 ns before each write's word line
+rises and through each read, so a rail left on the undrooped supply, or
+boosted outside its write, fails the run. A level is the value that the line
+stays at or under for 90 % of a window, resampled evenly in time: the last
+1 ns of a write's pulse and the last 0.25 ns of a read's. Earlier in the
+pulse the flip of the cells couples into WWL and lifts it above its supply
+for a while, which is not the level of the driver. A line above its supply
+only before that window is not seen; this is a listed miss of the tests.
+The post script fails the run, and counts nothing, where a write's word line
+is above 10 % of VDD at its sample, where VDD at the sample differs from its
+level in the write by more than 5 mV, or where the table's time does not
+rise in steps of at most 0.1 ns.
 
-The droop testbench lowers VDD by 150 mV with a square wave of the cycle's
-period. VDD starts to fall at 0.25 ns of every cycle and is back at
-5.95 ns, so it is low through every word-line pulse of the writes of both
-values and of the reads, and at each write's sample, and high while DIN
-changes and RBL is precharged.
+The droop testbench lowers VDD by 150 mV in every cycle. VDD starts to fall
+0.25 ns into each cycle and is back 0.1 ns before its end, so it is low
+through every word-line pulse of the writes and the reads and at each
+write's sample, and high while DIN changes and as WE rises.
 
-The errors at each corner are given in the table below, from one run of
-``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``216b881``, at
-1.8 V and 27 C on the extracted array.
+The figures at each corner are given in the table below, from one run of
+``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``b42212d``, at
+1.8 V and 27 C on the extracted array and assist. The energy is the mean
+over the eight writes of the energy that the assist draws from VDD in a
+write cycle, less the energy that its rail VWL hands on to the word-line
+drivers; the static current is the assist's own current as BST rises.
 
-=================  ====  ====  ====  ====  ====  ======
-testbench          tt    ss    ff    sf    fs    limit
-=================  ====  ====  ====  ====  ====  ======
-pattern            0     0     0     0     0     0
-pattern_droop      0     0     0     0     64    0
-=================  ====  ====  ====  ====  ====  ======
+===============  =========  ======  ======  ======  ======  ======  ======
+testbench        figure     tt      ss      ff      sf      fs      limit
+===============  =========  ======  ======  ======  ======  ======  ======
+pattern          errors     0       0       0       0       0       0
+\                energy     1.513   1.295   1.669   1.312   1.713
+                 (pJ)
+\                dip (mV)   267.8   240.7   287.2   245.9   286.3
+\                static     99.5    84.2    109.0   87.8    115.7
+                 (uA)
+\                read_ns    0.200   0.241   0.174   0.191   0.216
+\                recharge   0.158   0.183   0.146   0.159   0.153
+                 (ns)
+pattern_droop    errors     0       0       0       0       0       0
+\                energy     1.110   0.978   1.280   0.947   1.276
+                 (pJ)
+\                least dip  242.3   219.6   265.0   220.2   263.9   130 to
+                 (mV)                                               400
+\                read_ns    0.227   0.277   0.195   0.215   0.250
+\                recharge   0.166   0.187   0.152   0.173   0.162
+                 (ns)
+===============  =========  ======  ======  ======  ======  ======  ======
 
-``pattern`` meets its binding row at every corner. ``pattern_droop``, a
-stretch row, fails at fs. There each of the 32 writes of a 1 leaves Q
-unflipped, and the same 32 cells read back wrong. This agrees with the
-crossing rows of the bitcell, by which the bare cell never writes a 1 at fs
-and 1.65 V (Section 1.3). The writes of a 0 and every read pass at fs under
-the droop, and no cell of either testbench is lost after its read at any
-corner. The write assist is not built yet, and the row is listed in
-``signoff/pending``. In the same run the WWL and RWL levels under the droop
-were 1.650 V at every corner (RWL 1.6501 V at ff and sf), and the highest
-WBL was 1.650 V at tt, ss, ff and sf and 1.603 V at fs, where the WBL
-driver's pfet carries the current that the failing write draws through AW
-to the end of the pulse. Without the droop every level was 1.800 V, RWL
-1.8001 V at tt, sf and fs.
+``pattern`` meets its binding row and ``pattern_droop`` its stretch row at
+every corner: through the assist the 32 writes of a 1 at fs under the droop
+all flip, where the bare array, in the run on commit ``216b881``, left all
+32 unflipped and read back wrong. The least dip of a
+write under the droop is the own row ``assisted_droop_dip``, held to the
+window of the row ``assisted_dip``. In the same run the highest WWL level
+was 1.902 V (sf) without the droop and 1.766 V (fs) under it, each on its
+boosted rail; the highest RWL was 1.8002 V without the droop and 1.6501 V
+under it, and every WBL level was VDD.
+
+The energy of the assist per write was compared with a hand calculation at
+tt without the droop: the charge of VDDC, 402.15 fF (Section 4.4) times the
+dip of 267.8 mV times 1.8 V, is 0.194 pJ, and the static current of 99.5 uA
+times 1.8 V over the 7 ns that WE is on is 1.254 pJ. The sum, 1.447 pJ, is
+4.3 % under the 1.513 pJ of the run. The static current is 87 % of the
+energy, as the design review's finding 6 foresaw.
+
+``read_ns`` was compared with a second simulation of one read at tt on the
+extracted array (``study/pattern/second.sp``): the read of word 0 with the
+testbench's read driver and precharge, timed by ngspice's own measure from
+the driver's input at half VDD to RBL1 at half VDD, took 174 ps, or 199 ps
+from the start of the 50 ps input edge, against 200 ps in the run. By hand,
+RBL holds 5.65 fF (``study/pattern/hand.sp``, the charge of a step from
+1.8 V to 0.9 V) and one cell's read port sinks 143 uA at 1.8 V and 128 uA
+at 0.9 V, so RBL falls to half VDD in 37 ps once RWL is up; the rest of the
+200 ps is the two stages of the read driver and the rise of RWL through the
+read port's threshold.
 
 The figure below shows the tt run for word 3 and bit 5, drawn by ``make
 figures`` from the tables of the same run. Word 3 holds 0x96, so the cell
-shows the write of a 1 into Q and the read of a 0. The floating RBL of a
-read 1 is lifted above VDD by the rising RWL.
+shows the write of a 1 into Q and the read of a 0. VDDC dips in every write
+and the cell's high node follows it; VWL rises late in each write, and the
+selected WWL with it. The floating RBL of a read 1 is lifted above VDD by
+the rising RWL.
 
 .. image:: figures/pattern_tt.png
    :width: 100%
+
+The time that both testbenches take in CI is given in the design review,
+Section 2.
 
 
 3.5 Planted faults
 ------------------
 
 The planted faults of the arrays are given in the table below. The first two
-were caught in the sign-off run of Section 3.2, and the third in the run of
-Section 3.4.
+were caught in the sign-off run of Section 3.2. The last three were run in
+the sign-off run of Section 3.4, which caught the third and the fourth.
 
-==================  =============================================  ==============================
-fault               planted by                                     caught by
-==================  =============================================  ==============================
-short_wbl_wwl       one met2 box joining WWL0 below the array to   lvs of ``array_8x8`` (the ports
-                    the track of WBL0, added to the built GDS      WBL0 and WWL0 are shorted)
-tiler_transposed    a patch that lays words along the tile rows,   ``tests/test_views.py`` (the
-                    so ``array_8x16`` is drawn as 16 words of 8    views of ``array_8x16``
-                    bits                                           disagree by kind)
-word_line_held_low  a patch to the pattern testbench that holds    the row ``pattern`` (16 bits
-                    the input of the WWL3 driver at 0 V            at every corner)
-==================  =============================================  ==============================
+=====================  =============================================  ==============================
+fault                  planted by                                     caught by
+=====================  =============================================  ==============================
+short_wbl_wwl          one met2 box joining WWL0 below the array to   lvs of ``array_8x8`` (the ports
+                       the track of WBL0, added to the built GDS      WBL0 and WWL0 are shorted)
+tiler_transposed       a patch that lays words along the tile rows,   ``tests/test_views.py`` (the
+                       so ``array_8x16`` is drawn as 16 words of 8    views of ``array_8x16``
+                       bits                                           disagree by kind)
+word_line_held_low     a patch to the pattern testbench that holds    the row ``pattern`` (16 bits
+                       the input of the WWL3 driver at 0 V            at every corner)
+enable_held_low        a patch to the droop testbench that leaves WE  the own row
+                       low through the write of word 3                ``assisted_droop_dip`` (-3.3 to
+                                                                      -1.3 mV at every corner)
+enable_held_low_droop  the same patch, named against the stretch row  not caught: listed in
+                       ``pattern_droop``                              ``signoff/pending``
+=====================  =============================================  ==============================
 
 Under ``tiler_transposed`` the layout and the typed netlist agree, and in a
 copy of the project drc and lvs passed on both arrays, as did the own
@@ -606,6 +691,14 @@ same patch to a copy of the testbench, runs it at tt on the schematic array
 and requires exactly these 16 errors. The behavioural Verilog of
 ``array_8x8`` under the same held word line misreads the same eight bits and
 has no other wrong read.
+
+Under ``enable_held_low`` VDDC stays at VDD through the write of word 3, so
+the least dip of the run is negative. The boost alone still writes the 1s
+of that word: in a copy of the project with the patch, ``signoff sim
+signoff/sram.toml pattern_droop`` counted no error at any of the five
+corners. Signoff notes the stretch row ``pattern_droop`` and does not judge
+it, so the fault named against that row judged nothing; it stands in
+``signoff/pending`` as ``sram:faults:enable_held_low_droop``.
 
 
 4. Write assist
@@ -641,28 +734,35 @@ device  type    W (um) x fingers    nets (d g s b)    role
 ======  ======  ==================  ================  ===========================
 PH1     pfet    2.00 x 2            VDDC WE VDD VDD   strong header, off in a
                                                       write
-PH2     pfet    1.00 x 4, L 0.50    VDDC VSS VDD VDD  weak header, always on
-ND      nfet    0.84 x 2, L 3.00    VDDC WE VSS VSS   pull-down in a write
+PH2     pfet    1.00 x 4, L 0.50    VDDC VSS VDD VDD  upper leg of the divider,
+                                                      always on
+PL      pfet    0.84 x 1            DIV VSS VDDC VDD  lower leg of the divider,
+                                                      always on
+ND      nfet    1.00 x 2            DIV WE VSS VSS    switch of the lower leg,
+                                                      on in a write
 PR      pfet    1.50 x 4            VWL PLATE VDD     holds VWL at VDD, off
                                     VWL               while PLATE is high
 CB      nfet    0.42 x 1            PLATE VWL PLATE   boost capacitor
                                     VSS
-MP1     pfet    0.84 x 1            BSTN BST VDD VDD  inverter BST to BSTN
+MP1     pfet    1.68 x 1            BSTN BST VDD VDD  inverter BST to BSTN
 MN1     nfet    0.42 x 1            BSTN BST VSS VSS
 MP2     pfet    2.00 x 1            PLATE BSTN VDD    inverter BSTN to PLATE
                                     VDD
-MN2     nfet    1.00 x 1            PLATE BSTN VSS
+MN2     nfet    2.00 x 1            PLATE BSTN VSS
                                     VSS
 ======  ======  ==================  ================  ===========================
 
-While WE is high, PH1 is off and VDDC settles where the current of ND
-equals that of PH2, so the level is set by a ratio of devices and holds at
-any cycle length. The static current of this divider flows only while WE is
+While WE is high, PH1 is off, ND connects PL to VSS, and VDDC settles where
+the current of PL equals that of PH2, so the level is set by a ratio of
+devices and holds at any cycle length. Both legs are pfets, so the dip is
+smallest at sf and ss, where the write of a 0 is the hardest, and largest at
+fs and ff, where the write of a 1 is. A pfet over an nfet, as first built,
+gave the reverse. The static current of this divider flows only while WE is
 high. When BST rises, PLATE rises and turns PR off, and the rise of PLATE
 couples into VWL through CB and through the gates of PR, which are four
 fingers of 1.5 um. Most of the boost comes from PR's gates. The drivers'
 final pfets have their source and well on VWL, so the selected word line
-follows VWL. The cell is 14.72 x 6.90 um, with its pins on met2 on the
+follows VWL. The cell is 16.10 x 8.28 um, with its pins on met2 on the
 routing grid: VDD, WE and BST on the left edge, VWL on the right edge, and
 VDDC and VSS on the bottom edge, where the array below reaches them.
 
@@ -728,25 +828,49 @@ least margin of a 1 is 235.3 mV, at 130 mV it is 326.4 mV (both at fs,
 1.65 V, -40 C). At 400 mV the least margin of a 0 is 327.2 mV, at 450 mV it
 is 288.0 mV (both at sf, 1.65 V, -40 C).
 
+The chosen design was then sized again on the extracted 8x8 load of Section
+4.4, by ``study/assist/run resize`` on the schematic assist and by
+``signoff sim signoff/sram.toml write_assisted`` on the extracted block
+(``study/assist/records/resize_1.txt`` to ``resize_5.txt`` and
+``extracted_1.txt`` to ``extracted_4.txt``). The first sizes on that load
+missed the write of a 1 at fs, 1.65 V and -40 C and the gate limit at three
+points. A divider of two pfets, PH2 over PL, with ND only switching PL in,
+puts the least dip at sf and the most at fs and ff, as the design review's
+finding 1 proposed, and met every row on the schematic (resize attempt 2).
+On the extracted block the gate then reached 1.953 V at ss and 1.8 V, where
+BSTN rose slowly after BST fell and PLATE, PR's gate, fell late; a wider MP1
+(1.68 um) and MN2 (2.0 um) met it by 1.5 mV (extracted attempt 2). MP2 at
+1.0 um or 1.68 um lost the write of a 1 at fs, 1.65 V and -40 C (attempts 3
+and 4). A smaller final pfet in the word-line driver, the design review's
+fix for finding 4, raised the gate to 1.986 and 2.097 V (resize attempts 4
+and 5), because VWL then carried more of the boost, and was not taken.
+
 4.4 Assisted block
 ------------------
 
 ``assisted_2x2`` holds ``array_2x2``, two words of two bits in its p-tap
-ring, with its VDD pin renamed VDDC, and ``write_assist`` 1.84 um above it.
-Two met2 and met1 tracks join the array's VDD pin to the assist's VDDC and
-the array's VSS to the assist's VSS. The block is 14.72 x 23.00 um and its
-pins are those of the array (with VDDC for VDD) and the assist's VDD, WE,
-BST and VWL. The array's n-well is on VDDC and the assist's on VDD and VWL,
-so the three supplies are separate nets in lvs. In ``signoff run
-signoff/sram.toml`` ``write_assist``, ``array_2x2`` and ``assisted_2x2``
-passed drc, lvs and pex, and ``write_assist`` passed lef.
+ring, and ``write_assist`` 1.84 um above it. Two met2 and met1 tracks join
+the array's VDDC pin to the assist's VDDC and the array's VSS to the
+assist's VSS. The block is 16.10 x 24.38 um and its pins are those of the
+array and the assist's VDD, WE, BST and VWL. The array's n-well is on VDDC
+inside its p-tap ring and the assist's on VDD and VWL, so the three supplies
+are separate nets in lvs. In ``signoff run signoff/sram.toml`` on commit
+``b42212d`` ``write_assist``, ``array_2x2`` and ``assisted_2x2`` passed drc,
+lvs and pex, and ``write_assist`` and ``array_2x2`` passed lef. The wiring
+capacitance that Magic extracts is 30.4 fF in ``write_assist`` and 57.5 fF
+in ``assisted_2x2``.
 
 The testbench ``benches/write_assisted.sp`` runs on the extracted block. Its
-VDDC carries 377 fF more, the rest of the 8x8 array's cell supply, and its
-selected word line 20.2 fF, the other six cells of an 8x8 word line. Both
-loads were taken from the extracted ``array_8x8`` at tt, 1.8 V and 27 C by
-``study/assist/run loads`` (402.15 fF for the 64 cells' supply and 26.99 fF
-for one word line). Eight drivers hang on VWL, each of the seven idle ones
+VDDC carries the rest of the 8x8 array's cell supply: the off devices of 60
+cells (30 holding each value), so that their leakage follows corner and
+temperature, and 341 fF, which with the 36 fF of those devices makes the
+377 fF of 60 cells. Its selected word line carries 20.2 fF, the other six
+cells of an 8x8 word line. The loads were taken from the extracted
+``array_8x8`` by ``study/assist/run loads``
+(``study/assist/records/loads.txt``): VDDC of the 64 cells holds 394.3 fF
+(sf) to 410.2 fF (fs), 402.15 fF at tt, 1.8 V and 27 C, and leaks 0.34 nA
+(tt and sf, 1.65 V, -40 C) to 12.4 nA (fs, 1.8 V, 27 C), against a divider
+current near 80 uA; one word line holds 26.99 fF. Eight drivers hang on VWL, each of the seven idle ones
 on a word line of 27.0 fF. The timed write takes cell 0_0 from 1 to 0 on
 WBL0 and cell 0_1 from 0 to 1 on WBL1, with the timing of Section 4.2. Both
 write times are printed only when both cells end on their value 8 ns after
@@ -767,60 +891,55 @@ and PU1 and PU2 of the two written cells).
 corner  VDD   temp  margin 0  margin 1  write      dip (mV)  gate (V)
         (V)   (C)   (mV)      (mV)      (ns)
 ======  ====  ====  ========  ========  =========  ========  ========
-tt      1.65  -40   431.1     1066.9    2.653      263.2     1.782
-tt      1.65  27    507.3     1057.3    0.772      199.1     1.805
-tt      1.8   -40   521.5     1180.0    0.538      264.2     1.932
-tt      1.8   27    562.8     1162.0    0.358      208.2     1.915
-ss      1.65  -40   433.5     1029.9    3.505      260.3     1.806
-ss      1.65  27    521.7     1033.8    1.854      195.3     1.887
-ss      1.8   -40   532.7     1153.9    1.123      258.1     1.934
-ss      1.8   27    578.3     1141.5    0.517      204.0     1.971
-ff      1.65  -40   421.9     1102.2    0.786      268.0     1.782
-ff      1.65  27    490.7     1081.1    0.410      202.1     1.758
-ff      1.8   -40   506.1     1206.0    0.294      268.6     1.944
-ff      1.8   27    546.0     1185.0    0.235      212.7     1.974
-sf      1.65  -40   291.8     1159.4    0.700      341.6     1.774
-sf      1.65  27    439.4     1158.6    0.426      240.2     1.769
-sf      1.8   -40   435.4     1277.4    0.305      326.2     1.945
-sf      1.8   27    497.6     1256.8    0.244      246.1     1.925
-fs      1.65  -40   505.9     873.3     no write   209.7     1.825
-fs      1.65  27    554.4     899.7     2.767      166.7     1.778
-fs      1.8   -40   587.6     1061.3    1.860      219.7     1.954
-fs      1.8   27    615.5     1055.0    0.709      178.1     1.911
+tt      1.65  -40   485.3     1047.8    2.673      212.1     1.793
+tt      1.65  27    506.5     1076.7    0.758      242.4     1.783
+tt      1.8   -40   551.9     1166.6    0.510      233.2     1.939
+tt      1.8   27    557.8     1186.0    0.327      267.1     1.938
+ss      1.65  -40   500.9     998.4     4.025      190.7     1.780
+ss      1.65  27    526.0     1042.9    1.345      215.9     1.816
+ss      1.8   -40   571.5     1131.5    1.115      207.5     1.949
+ss      1.8   27    578.5     1156.9    0.513      240.7     1.926
+ff      1.65  -40   467.6     1088.9    0.695      233.4     1.776
+ff      1.65  27    486.1     1108.0    0.398      263.9     1.767
+ff      1.8   -40   532.3     1198.5    0.290      251.7     1.925
+ff      1.8   27    537.7     1213.7    0.223      286.3     1.911
+sf      1.65  -40   446.1     1122.4    0.707      187.6     1.782
+sf      1.65  27    462.0     1147.1    0.409      220.3     1.779
+sf      1.8   -40   508.3     1237.0    0.305      209.6     1.937
+sf      1.8   27    511.3     1254.8    0.239      245.1     1.935
+fs      1.65  -40   514.8     921.0     3.995      237.3     1.795
+fs      1.65  27    542.2     991.7     2.700      261.6     1.766
+fs      1.8   -40   590.3     1084.1    1.702      253.8     1.944
+fs      1.8   27    599.6     1110.9    0.535      285.9     1.939
 ======  ====  ====  ========  ========  =========  ========  ========
 
-The rows of the assisted write are given in the table below. The three
-rows that are not met stand in ``signoff/pending`` with these figures.
+The rows of the assisted write are given in the table below. All six are
+met, and none stands in ``signoff/pending``.
 
 ===================  =================  ==========================  =======
 row                  limit              worst                       result
 ===================  =================  ==========================  =======
-assisted_write_0     at least 300 mV    291.8 mV, sf 1.65 V -40 C   not met
-assisted_write_1     at least 300 mV    873.3 mV, fs 1.65 V -40 C   met
-assisted_write_time  at most 5 ns       no write of a 1 within the  not met
-                                        pulse, fs 1.65 V -40 C
-assisted_dip         130 to 400 mV      166.7 to 341.6 mV           met
-assisted_gate_max    at most 1.95 V     1.974 V, ff 1.8 V 27 C      not met
-assisted_write_1_mc  at least 100 mV    709.0 mV, sample 7          met
+assisted_write_0     at least 300 mV    446.1 mV, sf 1.65 V -40 C   met
+assisted_write_1     at least 300 mV    921.0 mV, fs 1.65 V -40 C   met
+assisted_write_time  at most 5 ns       4.025 ns, ss 1.65 V -40 C   met
+assisted_dip         130 to 400 mV      187.6 to 286.3 mV           met
+assisted_gate_max    at most 1.95 V     1.9485 V, ss 1.8 V -40 C    met
+assisted_write_1_mc  at least 100 mV    667.4 mV, sample 5          met
 ===================  =================  ==========================  =======
 
-At fs, 1.65 V and -40 C the schematic assist writes a 1 in 4.877 ns, and
-the extracted block does not within the 5 ns pulse. Of the 40 mismatch
-samples of ``assisted_write_1_mc`` at that point, 22 completed the timed
-write (the slowest in 4.805 ns) and 18 did not. The row holds only their DC
-margin, which the boost does not help. The highest gate voltage of every
-point over 1.95 V is PU1 of the cell written to 0 at the rise of its word
-line: AW pulls Q down so fast that the Miller capacitance of PD2 and PU2
-takes QB 0.31 V below ground (ff, 1.8 V, 27 C), while VDDC is 1.69 V. It is
-the cell's own write and comes before the boost. The word line and VWL
-reach at most 1.92 V at that point. At sf, 1.65 V and -40 C the divider
-lowers VDDC by 341.6 mV, within the window, but the extracted cell keeps
-only 291.8 mV of margin of a 0 there.
+The gate row is met by 1.5 mV. Its highest point, at ss, 1.8 V and -40 C, is
+VWL itself 6.88 ns into the write, where the rise of BSTN after BST falls
+kicks PLATE up and VWL with it before PLATE falls
+(``study/assist/records/extracted_2.txt``). With the paired divider the cell
+supply dips by at least 187.6 mV at sf, 1.65 V and -40 C, and by at most
+286.3 mV at ff, 1.8 V and 27 C, so the write of a 0 keeps 446.1 mV of
+margin where the first divider left 291.8 mV.
 
-The static current of the assist while WE is high is 46.3 uA at ss, 1.65 V
-and 27 C to 126.6 uA at ff, 1.8 V and -40 C. The release, from WE falling to
-VDDC within 10 mV of VDD, takes at most 1.524 ns on the schematic (sf,
-1.65 V, -40 C).
+The static current of the assist as BST rises is 84.2 uA (ss) to 115.7 uA
+(fs) at 1.8 V and 27 C in the pattern of Section 3.4, and 64.0 to 89.5 uA
+with VDD drooped to 1.65 V. The release of VDDC after WE falls was measured
+for the first sizes only (at most 1.524 ns on the schematic, sf, 1.65 V,
+-40 C) and is not measured for these sizes.
 
 4.5 Checks of the figures
 -------------------------
@@ -828,25 +947,26 @@ VDDC within 10 mV of VDD, takes at most 1.524 ns on the schematic (sf,
 The write time was compared with the schematic netlist of the same block at
 ss, 1.65 V and -40 C (``signoff sim signoff/sram.toml write_assisted
 --corner ss --at vdd=1.65 --at temp=-40 --samples 0 --schematic``). The
-write of a 1 took 3.221 ns on the schematic and 3.505 ns on the extracted
-block, 8.8 % apart.
+write of a 1 took 3.314 ns on the schematic and 4.025 ns on the extracted
+block, 17.7 % apart, the extracted block the slower.
 
 The dip was compared with a hand calculation at tt, 1.8 V and 27 C. With WE
-high, ND is saturated and PH2 is in its linear region, so the dip is the
-current of ND times the on resistance of PH2. ``study/assist/hand.sp``
-gives the current of ND's two fingers alone as 76.3 uA at 1.8 V on the gate
-and 1.6 V on the drain, and the resistance of PH2's four fingers alone as
-2.47 kOhm at 50 mV. The product is 189 mV, and 204 mV with the resistance
-raised by the factor (VGS - VT) / (VGS - VT - VDS/2) for 200 mV across PH2
-and a threshold of 0.45 V. The extracted block gave 208.2 mV. With about 400 fF on VDDC and
-2.5 kOhm, the time constant is 1.0 ns, so the dip has settled when it is
-read, 6 ns after WE rises.
+high, ND is on as a switch, PL is saturated and PH2 is in its linear
+region, so the dip is the current of PL times the on resistance of PH2.
+``study/assist/hand.sp`` gives the current of PL alone as 91.9 uA with its
+source at 1.53 V (a dip of 270 mV), its drain 80 mV above VSS and its body
+on VDD, and the resistance of PH2's four fingers alone as 2.47 kOhm at
+50 mV. The product is 227 mV, and 252 mV with the resistance raised by the
+factor (VGS - VT) / (VGS - VT - VDS/2) for 267 mV across PH2 and a
+threshold of 0.45 V. The extracted block gave 267.1 mV, 6 % more. With
+about 400 fF on VDDC and 2.5 kOhm, the time constant is 1.0 ns, so the dip
+has settled when it is read, 6 ns after WE rises.
 
 4.6 Planted fault
 -----------------
 
-The fault ``assist_pulldown_narrow`` shrinks ND from two fingers of 0.84 um
-to one finger of 0.42 um in the description and the schematic together, so
-drc and lvs still pass. In ``signoff run signoff/sram.toml`` the row
-``assisted_dip`` caught it at all 20 points, with dips of 36.1 to 63.1 mV
-against the least of 130 mV.
+The fault ``assist_pulldown_narrow`` narrows PL, the lower leg of the
+divider, from 0.84 um to 0.42 um in the description and the schematic
+together, so drc and lvs still pass. In ``signoff run signoff/sram.toml`` on
+commit ``b42212d`` the row ``assisted_dip`` caught it at 8 of the 20 points,
+with dips of 90.1 to 178.3 mV against the least of 130 mV.

@@ -150,31 +150,48 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``4d26751``, on 2 cores, with an empty HOME and the locked
+clone of commit ``b42212d``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran. Other work ran
 on the machine's other six cores at the same time.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  11
-build    ``make all``                                            9
-test     ``make test`` (794 passed, 3 listed misses)             197
-check    ``make check``                                          4
-signoff  ``signoff run signoff/sram.toml``                       766
-total    wall time                                               987
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  10
+build    ``make all``                                            5
+test     ``make test`` (823 passed, 3 listed misses)             126
+check    ``make check``                                          2
+signoff  ``signoff run signoff/sram.toml``                       437
+total    wall time                                               580
 =======  ======================================================  ========
 
-The run took 27.6 core-minutes of processor time (26.7 user and 0.8 system),
-of the 90 core-minutes. In the sign-off stage the testbenches took 516 s,
-with ``write_assisted`` at the 20 crossing points and its 40 samples among
-them, and the nine planted faults 249 s. Drc, lvs and pex of the 27 listed
-cells took 15, 18 and 18 s. An earlier run on ``ea349d8``, before the
-primitives' examples and the write assist, took 633 s and 15.7
-core-minutes. The testbench ``write_assisted`` alone, at the 20 points and
-its 40 samples, took 260 s on one core (``taskset -c 7 signoff sim
-signoff/sram.toml write_assisted``), or 4.3 core-minutes, within the plan's
-10 core-minutes for the assist.
+The run took 16.0 core-minutes of processor time (15.2 user and 0.8
+system), of the 90 core-minutes. In the sign-off stage the testbenches took
+266 s and the eleven planted faults 170 s. Drc, lvs and pex of the 27
+listed cells took 9, 14 and 14 s. The run on ``4d26751``, before the arrays
+moved to VDDC and the patterns ran through the assist, took 987 s and 27.6
+core-minutes.
+
+The plan's budget holds two estimated rows of 10 core-minutes each, for the
+write assist and for the patterns through it. Their measured costs are
+given in the table below, each from ``signoff sim signoff/sram.toml BENCH``
+on one core (``taskset -c 6`` or ``-c 7``) on commit ``b42212d``, at every
+corner or point that sign-off runs.
+
+===========================================  ==============  ==============
+work                                         estimate        measured
+                                             (core-minutes)  (core-minutes)
+===========================================  ==============  ==============
+``write_assisted``, 20 points and 40         10              2.4
+samples
+``pattern`` and ``pattern_droop``, five      10              2.8
+corners each
+===========================================  ==============  ==============
+
+``pattern`` took 80 s and ``pattern_droop`` 90 s, for 73 ns of simulated
+time each at each corner, and ``write_assisted`` 142 s. The drc, lvs and
+pex of ``write_assist``, ``array_2x2`` and ``assisted_2x2`` are within the
+sign-off stage's 37 s for all 27 cells.
 
 The pattern testbench caps the time step at 50 ps. On an earlier form of
 the deck (2 ns read pulse), ``signoff sim`` at tt took 80 s with a 10 ps cap,
@@ -680,7 +697,8 @@ status in this work.
        a 0 missed at that point.
      - Both legs of the divider of one device type, or a clamp that tracks
        the cell.
-     - open, under ``sram:spec:assisted_write_0``
+     - done: PH2 over PL, two pfets, with ND as the write switch
+       (``study/assist/records/resize_2.txt``, ``extracted_2.txt``)
    * - 2
      - With the 16x16's VDDC the dip is still settling at the end of the
        pulse (164 mV at fs by 6 ns, 244 mV at sf by 7 ns against 404 mV at
@@ -704,20 +722,26 @@ status in this work.
        mend it. A final driver pfet of 0.84 um brought it to 1.87 to
        1.89 V for 0.15 ns more on the write of a 1.
      - A slower rise of WWL.
-     - open, under ``sram:spec:assisted_gate_max``
+     - tried and not taken: a smaller final pfet raised the gate to 1.986
+       and 2.097 V (``resize_4.txt``, ``resize_5.txt``); with the divider of
+       finding 1 and a faster plate inverter the row is met by 1.5 mV
    * - 5
      - The pattern judge fails a word line more than 1 mV above VDD, so it
        refuses every boosted write, and a looser level cannot tell a boost
        from a driver left on the undrooped supply.
      - Judge WWL against VWL, and VWL against the drooped VDD while BST is
        low.
-     - open, for the arrays on VDDC and their patterns
+     - done: the pattern judge holds WWL to VWL in the tail of each write,
+       and VWL to VDD before each write's word line and through each read
+       (datasheet, Section 3.4)
    * - 6
      - The assist's static current (0.6 to 1.6 pJ a write) swamps the
        energy comparison of the two write drivers.
      - A collapse with no static current, and the assist's energy printed
        apart.
-     - open, with ``unbuilt:bench:energy``
+     - in part: the pattern benches print the assist's energy per write
+       apart (1.51 pJ at tt, datasheet Section 3.4); the comparison of the
+       two drivers is open, with ``unbuilt:bench:energy``
    * - 7
      - VDDC returns in 2.4 to 3.3 ns on the 16x16 load, so a read right
        after a write runs with RWL above the cell supply (no flip at the
@@ -740,3 +764,15 @@ VDD without harmful undershoot when BST falls, and no flip of a read right
 after a write at the nominal corners. The CI cost of ``write_assisted`` was
 measured at 4.3 core-minutes (Section 2), not the 20 that the reviewer
 estimated.
+
+WE held low through a write of 1s was expected to show as unflipped writes
+in the droop testbench at fs. The planted fault
+``enable_held_low`` does this to word 3 of ``benches/pattern_droop.sp``. In
+``signoff run signoff/sram.toml`` on commit ``b42212d`` the own row
+``assisted_droop_dip`` caught it at every corner (least dip -3.3 to
+-1.3 mV), but the error count did not: in a copy with the patch, ``signoff
+sim signoff/sram.toml pattern_droop`` counted no error at any corner,
+because the boost alone still writes the 1s of word 3. The same patch named
+against ``pattern_droop``, ``enable_held_low_droop``, judged nothing,
+because signoff notes that stretch row without judging it. It stands in
+``signoff/pending`` as a fault not caught.

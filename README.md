@@ -127,7 +127,7 @@ The testbenches are plain ngspice decks in `benches/`. `signoff` runs them on th
 | `read.sp`          | RWL and RBL at VDD, WWL low                    | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                                                    |
 | `write.sp`         | WWL at VDD, WBL ramped at 0.18 mV/ns           | `margin_w0_mv`, `margin_w1_mv`, `ncurve_*`                                                              |
 | `retention.sp`     | hold, supply from 1.00 V down in 10 mV steps   | `drv_mv`                                                                                                |
-| `pattern.sp`       | `array_8x8`, 8 writes then 8 reads, 6 ns cycle | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v` |
+| `pattern.sp`       | `array_8x8` on VDDC with `write_assist`, 8 writes of 7.5 ns then 8 reads of 1.5 ns | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v`, `assist_pj`, `assist_max_pj`, `assist_dip_mv`, `assist_dip_min_mv`, `assist_static_ua`, `read_ns`, `recharge_ns` |
 | `pattern_droop.sp` | as `pattern.sp`, VDD 150 mV low in every cycle | as `pattern.sp`                                                                                         |
 | `write_assisted.sp` | `assisted_2x2` with the 8x8's loads, timed write with a 5 ns pulse, then the WBL ramps with WE high | `write_ns`, `margin_w0_mv`, `margin_w1_mv`, `dip_mv`, `boost_mv`, `gate_max_v`, `static_ua` |
 
@@ -135,7 +135,7 @@ The two pattern decks are written by `make benches` (`python -m wicklay.measure.
 
 The datasheet is `doc/datasheet.rst`. Its figures are drawn by `make figures` from the tt runs of the last sign-off.
 
-The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, compare, stretch, mc) and writes its table to `study/assist/records/`. Its results are given in the datasheet, Section 4.
+The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, repair, compare, stretch, mc, paired, resize) and writes its table to `study/assist/records/`, and `study/assist/run extracted_N FOLDER` tabulates a `signoff sim` run of the extracted block. The hand checks of the pattern's read time are in `study/pattern/`. Its results are given in the datasheet, Section 4.
 
 ## 6. Sign-off
 
