@@ -19,7 +19,7 @@ from wicklay.tech import sky130 as tech
 TILE = "bitcell_asym6t"
 STRAP = "strap_bitcell"
 # name: (words, bits)
-ARRAYS = {"array_8x8": (8, 8), "array_8x16": (8, 16)}
+ARRAYS = {"array_8x8": (8, 8), "array_8x16": (8, 16), "column_16": (16, 1)}
 EDGE = 0.5
 
 

@@ -11,7 +11,7 @@ import yaml
 from support import labels, open_gds
 from wicklay.views import verilog
 
-ARRAYS = ["array_8x8", "array_8x16"]
+ARRAYS = ["array_8x8", "array_8x16", "column_16"]
 MODULE = re.compile(r"^module\s+(\w+)\s*\((.*?)\);", re.M | re.S)
 DECLARATION = re.compile(r"^\s*(input|output|inout)\s+(?:wire\s+)?(\w+)\s*$")
 
