@@ -401,9 +401,11 @@ read is precharged. RBL must be at VDD before RWL rises.
 3.2 Listed arrays
 -----------------
 
-The listed arrays are given in the table below. The figures come from one
-run of ``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit
-``b42212d``, with the cells on VDDC, in which both arrays passed drc (KLayout deck and Magic full
+The listed arrays are given in the table below. ``column_16`` is the bare
+column of 16 words of one bit, whose bitlines are the loads of the write
+driver and the read amplifier. The figures come from one run of ``signoff
+run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``@RUN19@``, with the cells
+on VDDC, in which the three arrays passed drc (KLayout deck and Magic full
 rules), lvs, pex and lef, and from ``python -m wicklay check`` on the same
 build. The wiring capacitance is sign-off's total of the capacitors that
 Magic extracts (capacitance only).
@@ -414,10 +416,11 @@ cell        words  bits  size (um)      area      wiring (fF)   pins     straps
 ==========  =====  ====  =============  ========  ============  =======  =========
 array_8x8   8      8     16.10 x 48.76  801.31    277.2         34       2 a bit
 array_8x16  8      16    16.10 x 93.38  1530.85   547.2         50       2 a bit
+column_16   16     1     26.22 x 9.66   262.32    77.4          36       2
 ==========  =====  ====  =============  ========  ============  =======  =========
 
-The core of each array is a whole number of tile pitches: 8 x 1.255 um of
-bitcells and 2 x 1.69 um of straps by the bits times 5.57 um. The rest of the
+The core of each array is a whole number of tile pitches: the words times
+1.255 um of bitcells and 2 x 1.69 um of straps, by the bits times 5.57 um. The rest of the
 outline is the ring, its clearance, the VDDC bus and the word-line staircase,
 brought up to a whole number of grid pitches. An array of 8 words drawn with
 a tap distance of 5 um (three straps a bit) passed drc and lvs in a copy of

@@ -44,12 +44,16 @@ def kinds(names):
     return Counter(re.sub(r"\d+$", "", name) for name in names)
 
 
+# Each array is built alone, so that a fault which only one array shows is
+# not hidden by another that the faulty tiler refuses to draw
 @pytest.fixture(scope="module", params=ARRAYS)
-def views(request, repo, built, tmp_path_factory):
+def views(request, repo, tmp_path_factory):
     from wicklay.__main__ import main
     name = request.param
     out = tmp_path_factory.mktemp(f"views_{name}")
+    assert main(["--root", str(repo), "--out", str(out), "build", name]) == 0
     assert main(["--root", str(repo), "--out", str(out), "netlist", name]) == 0
+    built = out
     entry = yaml.safe_load((repo / "cells" / f"{name}.yaml").read_text())
     return {
         "name": name,
