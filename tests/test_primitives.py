@@ -11,7 +11,7 @@ from support import channels, edit, labels, open_gds, pitch
 from wicklay.__main__ import main
 
 REPO = Path(__file__).resolve().parents[1]
-SAMPLES = ["mos_nfet", "mos_pfet", "pair_nfet", "strap_ptap", "ring_nfet", "ring_pfet"]
+SAMPLES = ["mos_nfet", "mos_pfet", "pair_nfet", "strap_ptap", "ring_nfet", "ring_pfet", "chain_n2_rbl", "chain_n2_wbl"]
 
 
 def refused(root, name):
@@ -39,6 +39,8 @@ def refused(root, name):
     ("ring_nfet", "ring.inner", [1.5]),
     ("ring_pfet", "device.type", "nfet"),
     ("ring_nfet_x", "axis", "z"),
+    ("chain_n2_rbl", "first.wp", 0.415),
+    ("chain_n2_rbl", "stages", 0),
 ])
 def test_bad_key_writes_no_gds(sandbox, name, key, value):
     if key == "device.l":

@@ -7,13 +7,13 @@ import sys
 from pathlib import Path
 
 from wicklay import description
-from wicklay.checks import outline, pins, rings, taps
+from wicklay.checks import chain, outline, pins, rings, taps
 from wicklay.description import DescriptionError
 from wicklay.generators import generate, typed
 from wicklay.views import lef, verilog
 
 ROOT = Path.cwd()
-CHECKS = {"outline": outline, "pins": pins, "taps": taps, "rings": rings}
+CHECKS = {"outline": outline, "pins": pins, "taps": taps, "rings": rings, "chain": chain}
 
 
 def build(name, root, out):
@@ -29,7 +29,7 @@ def build(name, root, out):
         lef_folder.mkdir(parents=True, exist_ok=True)
         (lef_folder / f"{name}.lef").write_text(lef.macro(canvas))
         (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(canvas.size[1]))
-    elif entry["generator"] in ("array", "assist"):
+    elif entry["generator"] in ("array", "assist", "chain"):
         lef_folder = out / "lef"
         lef_folder.mkdir(parents=True, exist_ok=True)
         (lef_folder / f"{name}.lef").write_text(lef.block(canvas, canvas.obstruction))

@@ -5,7 +5,7 @@
 from wicklay import description
 from wicklay.cells import array, assist, assisted, bitcell, mirror, quad, strap_tile
 from wicklay.description import DescriptionError
-from wicklay.primitives import mos, pair, ring, strap
+from wicklay.primitives import chain, mos, pair, ring, strap
 
 # Each takes (entry, root, layout) and returns a finished Canvas
 DRAW = {
@@ -17,13 +17,15 @@ DRAW = {
     "pair":       pair.cell,
     "strap":      strap.cell,
     "ring":       ring.cell,
+    "chain":      chain.cell,
     "mirror":     lambda entry, root, layout: mirror.draw(entry, root, layout, generate),
     "assisted":   lambda entry, root, layout: assisted.draw(entry, root, layout, generate),
     "assist":     assist.draw,
 }
 
 # Port order of the blocks that a typed netlist instantiates
-PORTS = {"mos": mos.ports, "pair": pair.ports, "strap": strap.ports, "ring": ring.ports}
+PORTS = {"mos": mos.ports, "pair": pair.ports, "strap": strap.ports, "ring": ring.ports,
+         "chain": chain.ports}
 
 # Each takes (entry, root) and returns the text of a typed netlist. The
 # bitcell and its strap tile have none: their schematics are drawn in xschem.
@@ -36,6 +38,7 @@ NETLIST = {
     "pair":   lambda entry, root: pair.netlist(entry),
     "strap":  lambda entry, root: strap.netlist(entry),
     "ring":   lambda entry, root: ring.netlist(entry),
+    "chain":  chain.netlist,
 }
 
 

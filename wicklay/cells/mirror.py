@@ -102,7 +102,7 @@ def built(entry, root, seen=()):
 
 # Generators of the samples that a mirror places, and the nets that two
 # copies stacked in y share through the substrate, the well or the ring's seam
-SAMPLES = ("mos", "pair", "strap", "ring")
+SAMPLES = ("mos", "pair", "strap", "ring", "chain")
 BODY = ["B"]
 
 
