@@ -151,7 +151,8 @@ side inverter's trip point is low.
 ---------------
 
 The primitives are drawn from their YAML descriptions by ``wicklay.primitives``
-(``mos``, ``pair``, ``strap`` and ``ring``). A listed sample of each is a
+(``mos``, ``pair``, ``strap``, ``ring`` and ``chain``, the last in Section
+2.6). A listed sample of each is a
 block with its own taps. Its terminals are brought up on met1 strips to met2
 buses that cross the whole cell, one bus a net, and each bus carries one pin
 centred on the met2 routing grid (pitch 0.46 um, offset 0.23 um). The
@@ -271,8 +272,8 @@ because at 0.60 um two contact rows kept only 0.045 um from the diffusion's
 ends. No listed cell changed with the repair (an XOR of the 18 listed GDS
 against a build made before it is empty on every layer).
 
-2.4 Planted fault
------------------
+2.4 Planted faults
+------------------
 
 The fault ``ring_segment_deleted`` deletes the right side of every ring, with
 its contacts. The ring is still one net, so in a copy of the project under
@@ -282,6 +283,15 @@ pex on all 16 cells and drc on ``ring_nfet``, ``ring_pfet`` and
 (m1.2), where the two via pads of the ring's bus that were left on the
 deleted sides face each other across the seam. The own ring-closure check
 (``make check-rings``) fails on all five ring cells.
+
+The fault ``chain_ratio_inverted`` inverts f in the chain generator, so that
+stage 1 comes out F^2 times the width that the description sets. In
+``signoff run signoff/sram.toml`` on commit ``04c8aae`` the chain-ratio check
+(``make check-chains``) failed on both chains: for ``chain_n2_rbl`` the
+drawn ratio was 0.15 against a computed 11.07, with stage 1 at 789 um of
+nfet where the description gives 0.42 um, and for ``chain_n2_wbl`` 0.19
+against 7.66. The computed ratio is larger than in the sound chain because
+the faulty chain's own OUT wiring is larger.
 
 
 2.5 Own checks
@@ -324,6 +334,17 @@ table below.
        and not under poly. The hole holds exactly the gates that the ring's
        description guards, and no gate lies across the ring.
      - cells without a ring
+   * - chain
+     - The stages of each chain are traced from IN in its extracted netlist
+       (``build/extracted/``), parallel fingers summed. Each ratio of the
+       widths of two stages lies within 10 % of (CL/Cg1)^(1/N), the nfet
+       and pfet ratios agree within 10 %, and stage 1 lies within 10 % of
+       the widths that ``first`` gives. CL is the capacitance on OUT in the
+       extracted netlist plus the rated load, and Cg1 comes from the
+       check's own ngspice run of one inverter of the ``first`` widths,
+       never from the drawn stage 1. A chain with fewer than two stages
+       above the 0.42 um clamp fails, because it has no ratio to judge.
+     - cells of other generators
 
 The tap check judges the whole n-well, not only the diffusion in it, which
 is stricter than the latch-up rule of the PDK. The reported distance is
@@ -345,7 +366,76 @@ moved out of its ring while another gate takes its place is not seen (a
 listed miss of the tests).
 
 In ``make check`` on commit ``196b1db`` every listed cell passed each check
-that judges it, and the checks took 3 s together.
+that judges it, and the checks took 3 s together. The chain check shares no
+code with the chain generator, so that a fault in the generator's
+arithmetic is caught by code that does not hold it. On commit ``04c8aae``
+both chains passed it, with drawn and computed ratios of 4.43 for
+``chain_n2_rbl`` and 3.81 for ``chain_n2_wbl``.
+
+2.6 Inverter chain
+------------------
+
+The chain generator draws N inverters in a row between the VSS and VDD
+rails, each stage's drains joined to the next stage's gates on met1, with
+the buses IN, OUT, VDD and VSS on met2 across the cell. L is 0.15 um in
+every stage. The description gives ``stages`` (N), ``first`` (the nfet and
+pfet widths of stage 1) and ``load``, either a rated capacitance
+(``rated_ff``) or a net of another listed cell (``cell`` and ``net``).
+
+The stages are sized from the load backwards. The load CL is the wiring
+capacitance of the chain's own OUT net in its extracted netlist plus the
+rated load, and for a load given as a net, the rated load is that net's
+wiring capacitance in the cell's extracted netlist plus the charge that the
+net's devices take over a ramp from 0 to 1.8 V, divided by 1.8 V. Cg1 is the
+input charge of stage 1 alone over the same swing, divided by 1.8 V. Both
+charges come from ngspice at tt, 1.8 V and 27 C. The stage ratio is
+f = (CL/Cg1)^(1/N), stage k drives CL/f^(N-k), and its widths are those of
+stage 1 times f^(k-1). A width below 0.42 um is raised to 0.42 um and the
+generator prints the clamp. A stage is split into equal fingers of at most
+2 um. The generator types the schematic netlist from the same sizes.
+
+The chain's own OUT wiring follows its layout, so ``make all`` draws the
+chains after every other cell in two passes: first with no OUT wiring,
+then, after ``signoff extract``, with the wiring of the first layout. The
+second layout is extracted again for sign-off and the own checks. A test
+holds that a third pass would move no width by more than 1 %. Two passes
+are kept rather than a loop to a settled point, because a chain whose
+widths grow faster than its load (f inverted) grows with every pass.
+
+The samples are given in the table below, as ``make all`` on commit
+``04c8aae`` sized them. The loads of ``column_16`` are given in Section 3.2.
+Cg1 is 1.610 fF for the first stage of both, 0.42/0.84 um. By hand, Cox W L
+of the two gates and their overlaps, with the gate-drain overlap counted
+twice, give 1.99 fF; ngspice gives 0.81 of that, because each channel is
+inverted for only part of the swing. No width was clamped.
+
+============  ===========  ==============  =======  ======  ==============  ==============
+cell          size (um)    CL (fF)         F        f       stage 1 n / p   stage 2 n / p
+                                                            (um)            (um)
+============  ===========  ==============  =======  ======  ==============  ==============
+chain_n2_rbl  2.76 x 5.98  31.58 (1.58 +   19.62    4.429   0.42 / 0.84     1.86 / 3.72,
+                           30 rated)                                        2 fingers
+chain_n2_wbl  2.76 x 5.98  23.33 (1.44 +   14.50    3.807   0.42 / 0.84     1.60 / 3.20,
+                           21.89 of WBL0)                                   2 fingers
+============  ===========  ==============  =======  ======  ==============  ==============
+
+Each sample is also listed beside its mirror image in x (``NAME_x``). Both
+samples have a LEF, whose pins are the left ends of the buses. In
+``signoff run signoff/sram.toml`` on commit ``04c8aae`` the four cells
+passed drc, lvs and pex, and the two samples passed lef.
+
+By hand for ``chain_n2_rbl``, from its extracted netlist: the capacitors on
+OUT are 0.326 fF to IN, 0.603 fF to VDD, 0.445 fF to VSS and 0.207 fF to the
+net between the stages, 1.580 fF in all, so CL = 31.580 fF and
+F = 31.580 / 1.610 = 19.62. Then f = 19.62^(1/2) = 4.429, and stage 2 is
+0.42 x 4.429 = 1.860 um of nfet and 0.84 x 4.429 = 3.721 um of pfet. The
+generator's f and widths agree within 0.02 %.
+
+The inverted chain is expected to fail the read delay row only for F above
+about 13. The extracted F is 19.62 for the read amplifier's chain and 14.50
+for the write driver's. With f inverted, stage 1 of ``chain_n2_rbl`` comes
+out 789 um wide (in the fault run of Section 2.4).
+
 
 3. Arrays
 =========
@@ -404,7 +494,7 @@ read is precharged. RBL must be at VDD before RWL rises.
 The listed arrays are given in the table below. ``column_16`` is the bare
 column of 16 words of one bit, whose bitlines are the loads of the write
 driver and the read amplifier. The figures come from one run of ``signoff
-run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``@RUN19@``, with the cells
+run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``04c8aae``, with the cells
 on VDDC, in which the three arrays passed drc (KLayout deck and Magic full
 rules), lvs, pex and lef, and from ``python -m wicklay check`` on the same
 build. The wiring capacitance is sign-off's total of the capacitors that
@@ -425,6 +515,24 @@ outline is the ring, its clearance, the VDDC bus and the word-line staircase,
 brought up to a whole number of grid pitches. An array of 8 words drawn with
 a tap distance of 5 um (three straps a bit) passed drc and lvs in a copy of
 the project, outside CI.
+
+The bitline loads of ``column_16`` are given in the table below, at tt,
+1.8 V and 27 C, from its netlist extracted by ``signoff extract`` on commit
+``04c8aae``. The wiring is the sum of the capacitors on the net, and the
+devices are the charge that the net takes over a ramp from 0 to 1.8 V with
+the word lines low, divided by 1.8 V (``wicklay.primitives.chain``, the
+measure that sizes the write driver's chain).
+
+======  ===========  ============  ==========
+net     wiring (fF)  devices (fF)  total (fF)
+======  ===========  ============  ==========
+WBL0    4.90         17.00         21.89
+RBL0    6.74         3.75          10.49
+======  ===========  ============  ==========
+
+By hand, the average junction capacitance of the 16 access drains on WBL0
+over a reverse bias of 0 to 1.8 V, with their overlaps, is 16.95 fF, against
+17.00 fF from ngspice.
 
 
 3.3 Views

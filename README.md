@@ -24,25 +24,29 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `bitcell_asym6t` | tile  | drawn in `xschem/`             |
 | `strap_bitcell`  | tile  | drawn in `xschem/`             |
 | `bitcell_quad`   | block | typed out by its generator     |
-| `array_8x8`, `array_8x16`, `array_2x2` | block, words by bits in a p-tap ring | typed out by the tiler |
+| `array_8x8`, `array_8x16`, `array_2x2`, `column_16` | block, words by bits in a p-tap ring | typed out by the tiler |
 | `write_assist` | block, cell supply collapse and word-line boost | drawn in `xschem/` |
 | `assisted_2x2` | block, `array_2x2` on VDDC below `write_assist` | typed out by its generator |
 | `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
+| `chain_n2_rbl`, `chain_n2_wbl` | block, inverter chain of two stages sized on its extracted load | typed out by its generator |
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
 | `example_pfet`, `example_nfet`, `example_pair`, `example_strap`, `example_ring`, `example_ring_x` in `examples/cells/` | block, primitive of a user's folder | typed out by its generator |
 
 An array's description gives its `rows` (words, each on a write and a read word line) and `columns` (bits, each on a write and a read bitline). The tiler lays each word along the bitcell's word lines, ends every row of tiles with a strap at each side, adds straps between words where `tap_distance` needs them, rings the core with a p-tap guard ring, and brings every pin out on met2 to the routing grid: bitlines on the left edge, word lines on the bottom edge, VDDC and VSS on the top edge. The cells hang on the array's own supply VDDC, which the write assist lowers while a write is on.
 
-`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance and the guard-ring closure. The pin check reads the netlists in `build/spice/`, so `make check` builds them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` runs the ring check alone. The rules are given in the datasheet, Section 2.5.
+`python -m wicklay check` runs the own layout checks on every built cell: the tile outline, the met2 pins against the grid and the cell's netlist, the tap distance, the guard-ring closure and the stage ratio of each inverter chain. The pin check reads the netlists in `build/spice/` and the chain check the extracted netlists in `build/extracted/`, so `make check` builds and extracts them first, and it also runs the pin, tap and ring checks on the examples. `make check-rings` and `make check-chains` run the ring and chain checks alone. The rules are given in the datasheet, Section 2.5.
+
+A chain is sized on the extracted capacitance of its load and of its own output, so `make all` draws the chains after the other cells, with `signoff extract` between two passes (datasheet, Section 2.6).
 
 The built views are written under `build/`, which is never committed.
 
 | view      | folder         | written for                |
 | --------- | -------------- | -------------------------- |
 | layout    | `build/gds/`   | every cell in `cells/`     |
-| abstract  | `build/lef/`   | every tile and array       |
+| abstract  | `build/lef/`   | every tile, array, assist and chain sample |
 | netlist   | `build/spice/` | every schematic, and every other cell whose generator types one |
 | behaviour | `build/verilog/` | every array, from its description alone |
+| extracted | `build/extracted/` | every chain and the cell that loads it, by `signoff extract` |
 
 ## 2. Your own cell
 
