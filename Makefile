@@ -8,9 +8,10 @@ BUILD   := build
 SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
 CELLS   := $(wildcard cells/*.yaml)
 
-# Inverter chains and their mirror blocks, sized on extracted loads
-CHAINS := $(patsubst cells/%.yaml,%,$(wildcard cells/chain_*.yaml))
+# Cells of the chain generator and the samples' mirror blocks, sized on
+# extracted loads
 SIZED  := $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *chain' cells/*.yaml))
+CHAINS := $(sort $(patsubst cells/%.yaml,%,$(wildcard cells/chain_*.yaml)) $(SIZED))
 LOADS  := $(sort $(shell sed -n 's/^load:.*cell: *\([A-Za-z0-9_]*\).*/\1/p' cells/*.yaml))
 
 # Netlists typed out by generators

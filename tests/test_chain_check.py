@@ -335,7 +335,8 @@ def test_folder_without_chains_passes(tmp_path, capsys):
 def test_repository_chains_are_judged(repo, tmp_path, capsys):
     assert main(["--root", str(repo), "--out", str(tmp_path), "check", "chain"]) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(":")[0] for line in lines] == ["FAIL chain chain_n2_rbl", "FAIL chain chain_n2_wbl"]
+    assert [line.split(":")[0] for line in lines] == ["FAIL chain chain_n2_rbl", "FAIL chain chain_n2_wbl",
+                                                     "FAIL chain read_amp"]
     assert all("no such netlist" in line for line in lines)
 
 

@@ -22,6 +22,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.pins = {}
         self.nets = {}
+        self.directions = {}
 
     def layer(self, name, table=tech.LAYERS):
         number, datatype = table[name]

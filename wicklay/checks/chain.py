@@ -14,11 +14,14 @@ from pathlib import Path
 from wicklay.checks import failed
 from wicklay.checks.pins import described, guarded
 
-NFET   = "sky130_fd_pr__nfet_01v8"
-PFET   = "sky130_fd_pr__pfet_01v8"
-KIT    = "sky130_fd_pr__"
-PORTS  = ("IN", "OUT", "VDD", "VSS")
-RAILS  = {NFET: "VSS", PFET: "VDD"}
+NFET     = "sky130_fd_pr__nfet_01v8"
+PFET     = "sky130_fd_pr__pfet_01v8"
+KIT      = "sky130_fd_pr__"
+RAILS    = {NFET: "VSS", PFET: "VDD"}
+SUPPLIES = ("VDD", "VSS")
+
+# Signal ports of a chain whose description names none
+SIGNALS  = {"input": "IN", "output": "OUT"}
 
 # Limits, as fractions
 RATIO      = 0.10
@@ -191,27 +194,28 @@ def read(path, name, own=True):
 # ---------------------------------------------------------------------------
 
 
-def traced(netlist):
-    """The stages from IN to OUT, in order, whatever the order of the lines.
+def traced(netlist, start="IN", end="OUT"):
+    """The stages from the input to the output, in order, whatever the order
+    of the lines.
 
     Every fet gated by a stage's input with one terminal on its own rail
     (VSS for an nfet, VDD for a pfet) is a finger of that stage, and its other
     terminal is the stage's output. A device left over fails the chain.
     """
-    missing = [port for port in PORTS if port not in netlist.ports]
+    missing = [port for port in (start, end, *SUPPLIES) if port not in netlist.ports]
     if missing:
         raise ValueError(f"{netlist.path}: .subckt {netlist.name} has no port {', '.join(missing)}")
     gated = defaultdict(list)
     for found in netlist.devices:
         gated[found.nets[1]].append(found)
 
-    stages, seen, net = [], {"IN"}, "IN"
-    while net != "OUT":
+    stages, seen, net = [], {start}, start
+    while net != end:
         position = len(stages) + 1
         fingers = gated.pop(net, [])
         if not fingers:
             raise ValueError(f"no device has its gate on {net}, so the chain ends there after "
-                             f"{len(stages)} stages, short of OUT")
+                             f"{len(stages)} stages, short of {end}")
         outputs, widths = set(), {NFET: 0.0, PFET: 0.0}
         for finger in fingers:
             drain, _, source, _ = finger.nets
@@ -226,7 +230,7 @@ def traced(netlist):
         for model, kind in ((NFET, "nfet"), (PFET, "pfet")):
             if not widths[model]:
                 raise ValueError(f"stage {position} on {net} has no {kind}")
-        if output in seen or output in ("VDD", "VSS"):
+        if output in seen or output in SUPPLIES:
             raise ValueError(f"stage {position} on {net} drives {output}, not a new net")
         stages.append(Stage(net, output, widths[NFET], widths[PFET]))
         seen.add(output)
@@ -235,7 +239,7 @@ def traced(netlist):
     left = sorted(found.name for fingers in gated.values() for found in fingers)
     if left:
         more = f" and {len(left) - 3} more" if len(left) > 3 else ""
-        raise ValueError(f"devices outside the chain from IN to OUT: {', '.join(left[:3])}{more}")
+        raise ValueError(f"devices outside the chain from {start} to {end}: {', '.join(left[:3])}{more}")
     return stages
 
 # ---------------------------------------------------------------------------
@@ -331,8 +335,22 @@ def positive(value, where):
     return float(value)
 
 
+def signals(entry, where):
+    """(input, output) of a chain, IN and OUT unless its description names them."""
+    given = entry.get("ports", SIGNALS)
+    if not isinstance(given, dict) or set(given) != set(SIGNALS):
+        raise ValueError(f"{where}.ports: must map input and output to port names, found {given!r}")
+    start, end = given["input"], given["output"]
+    for value in (start, end):
+        if not isinstance(value, str) or not value or value in SUPPLIES:
+            raise ValueError(f"{where}.ports: {value!r} is not a signal port name")
+    if start == end:
+        raise ValueError(f"{where}.ports: input and output are both {start}")
+    return start, end
+
+
 def limits(entry, name):
-    """(stages, (wn, wp), load) of a chain's description."""
+    """(stages, (wn, wp), load, (input, output)) of a chain's description."""
     where = f"cells/{name}.yaml"
     missing = [key for key in ("stages", "first", "load") if key not in entry]
     if missing:
@@ -355,7 +373,7 @@ def limits(entry, name):
             raise ValueError(f"{where}.load.rated_ff: must be a number of at least 0, found {rated!r}")
     elif not all(isinstance(load[key], str) and load[key] for key in ("cell", "net")):
         raise ValueError(f"{where}.load: cell and net must be names")
-    return count, widths, load
+    return count, widths, load, signals(entry, where)
 
 # ---------------------------------------------------------------------------
 # Judgement
@@ -393,7 +411,7 @@ def rated_load(out, load, cache):
 def judge(out, name, entry, cache):
     """The line of one chain: each drawn stage ratio against (CL/Cg1)^(1/N).
 
-    CL is the capacitance on OUT in the chain's extracted netlist plus its
+    CL is the capacitance on the output in the chain's extracted netlist plus its
     rated load, and Cg1 is measured on an inverter of the described first
     widths, never on the drawn first stage. A stage is clamped when its
     computed width, the smaller first width times f^(k-1) with this check's
@@ -402,13 +420,13 @@ def judge(out, name, entry, cache):
     than two unclamped stages fails. The drawn first stage must match the
     described widths, and the nfet and pfet ratios of a step must agree.
     """
-    count, (wn, wp), load = limits(entry, name)
+    count, (wn, wp), load, (start, end) = limits(entry, name)
     netlist = read(out / "extracted" / f"{name}.spice", name)
-    stages = traced(netlist)
+    stages = traced(netlist, start, end)
     if len(stages) != count:
-        raise ValueError(f"{len(stages)} stages traced from IN to OUT where the description has {count}")
+        raise ValueError(f"{len(stages)} stages traced from {start} to {end} where the description has {count}")
 
-    wiring = netlist.on("OUT")
+    wiring = netlist.on(end)
     rated, note = rated_load(out, load, cache)
     gate = measured(cache, ("gate", wn, wp), gate_capacitance, wn, wp)
     total = wiring + rated

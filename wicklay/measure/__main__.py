@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from wicklay.measure import butterfly, ncurve, pattern, retention
+from wicklay.measure import amplifier, butterfly, ncurve, pattern, retention
 from wicklay.measure.wrdata import MeasureError, column, only
 
 
@@ -35,6 +35,7 @@ FIGURES = {
     "retention": retention.figures,
     "ncurve": trip,
     "pattern": pattern.figures,
+    "amplifier": amplifier.figures,
 }
 
 

@@ -18,7 +18,7 @@ from wicklay.primitives import mos, route, strap
 from wicklay.tech import sky130 as tech
 from wicklay.views import spice
 
-KEYS  = ["cell", "generator", "row", "tap_distance", "stages", "first", "load"]
+KEYS  = ["cell", "generator", "row", "tap_distance", "stages", "first", "load", "ports"]
 PORTS = ["IN", "OUT", "VDD", "VSS"]
 
 # Lines already printed by this process, so that a cell drawn twice, alone
@@ -94,7 +94,7 @@ def read(entry):
         load = {"rated_ff": float(rated)}
     elif not all(isinstance(load[key], str) and load[key] for key in ("cell", "net")):
         raise DescriptionError(f"{where}.load: cell and net must be names, found {load!r}")
-    return {"stages": stages, "first": first, "load": load}
+    return {"stages": stages, "first": first, "load": load, "ports": named(entry, where)}
 
 
 def stage_ratio(load, gate, stages):
@@ -127,6 +127,37 @@ def split(number, nfet, pfet):
     fingers = max(1, math.ceil(max(nfet, pfet) / FINGER - SLACK))
     fingers = min(fingers, max(1, math.floor(min(nfet, pfet) / LEAST_W + SLACK)))
     return Stage(number, fingers, tech.snap(nfet / fingers), tech.snap(pfet / fingers))
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+# A description may rename IN and OUT after the nets that the chain serves
+# (RBL and DOUT in the read amplifier). The nets between stages keep the
+# names OUT1 .. OUTN-1, so no port may take one of them.
+
+DEFAULT  = {"input": "IN", "output": "OUT"}
+NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+INNER    = re.compile(r"^OUT\d+$", re.I)
+
+
+def named(entry, where="chain"):
+    """(input, output) port names of a chain."""
+    given = entry.get("ports", DEFAULT)
+    if not isinstance(given, dict):
+        raise DescriptionError(f"{where}.ports: must map input and output to port names")
+    allow(given, list(DEFAULT), f"{where}.ports")
+    require(given, list(DEFAULT), f"{where}.ports")
+    found = []
+    for key in DEFAULT:
+        value = given[key]
+        if not isinstance(value, str) or not NET_NAME.match(value):
+            raise DescriptionError(f"{where}.ports.{key}: {value!r} is not a port name")
+        if value.upper() in ("VDD", "VSS") or INNER.match(value):
+            raise DescriptionError(f"{where}.ports.{key}: {value} is taken by a supply or a net between stages")
+        found.append(value)
+    if found[0].upper() == found[1].upper():
+        raise DescriptionError(f"{where}.ports: input and output are both {found[0]}")
+    return tuple(found)
 
 # ---------------------------------------------------------------------------
 # Extracted netlists
@@ -312,14 +343,15 @@ def design(entry, root):
         parts = f"{load['cell']} {load['net']} wiring {wire_part:.2f} + devices {device_part:.2f}"
 
     own_path = extracted(root, where)
-    own = wiring(own_path, where, "OUT") if own_path.is_file() else 0.0
+    output = size["ports"][1]
+    own = wiring(own_path, where, output) if own_path.is_file() else 0.0
     gate = input_capacitance(root, size["first"])
     ratio, stages = sizes(size["first"], own + rated, gate, size["stages"], where)
     made = Design(where, own, rated, parts, gate, ratio, stages)
 
     widths = ", ".join(f"stage {stage.number} nfet {stage.widths[0]:.3f} pfet {stage.widths[1]:.3f}"
                        f" ({stage.fingers} finger{'s' if stage.fingers > 1 else ''})" for stage in stages)
-    own_text = f"OUT wiring {own:.2f}" if own_path.is_file() else "OUT wiring 0 (not extracted yet)"
+    own_text = f"{output} wiring {own:.2f}" if own_path.is_file() else f"{output} wiring 0 (not extracted yet)"
     say(f"{where}: CL {made.load:.2f} fF ({own_text} + {parts}), Cg1 {gate:.3f} fF, "
         f"F {made.load / gate:.2f}, f {ratio:.4f}, {widths} um")
     return made
@@ -329,8 +361,8 @@ def design(entry, root):
 # ---------------------------------------------------------------------------
 
 
-def net(number, stages):
-    return "OUT" if number == stages else f"OUT{number}"
+def net(number, stages, output="OUT"):
+    return output if number == stages else f"OUT{number}"
 
 
 def devices(stage, gate, drain):
@@ -341,16 +373,17 @@ def devices(stage, gate, drain):
 
 
 def ports(entry):
-    return list(PORTS)
+    return [*named(entry, entry.get("cell", "chain")), "VDD", "VSS"]
 
 
 def netlist(entry, root):
     made = design(entry, root)
     count = len(made.stages)
+    source, output = named(entry, entry["cell"])
     lines = [f"* CL {made.load:.3f} fF, Cg1 {made.gate:.4f} fF, f {made.ratio:.4f}"]
     for stage in made.stages:
-        gate = "IN" if stage.number == 1 else net(stage.number - 1, count)
-        lines += devices(stage, gate, net(stage.number, count))
+        gate = source if stage.number == 1 else net(stage.number - 1, count)
+        lines += devices(stage, gate, net(stage.number, count, output))
     return spice.subckt(entry, "wicklay.primitives.chain", ports(entry), lines)
 
 # ---------------------------------------------------------------------------
@@ -429,6 +462,7 @@ def cell(entry, root=None, layout=None):
     made = design(entry, root)
     stages = made.stages
     where = entry["cell"]
+    source, output = named(entry, where)
 
     # Tracks: VSS rail, OUT, IN at the gate contacts, VDD rail
     widest_n = max(stage.nfet for stage in stages)
@@ -493,7 +527,8 @@ def cell(entry, root=None, layout=None):
     canvas.via(drawn[0][0].columns[0], in_y)
 
     # Buses and pins
-    rows = {"VSS": vss_y, "OUT": out_y, "IN": in_y, "VDD": vdd_y}
+    rows = {"VSS": vss_y, output: out_y, source: in_y, "VDD": vdd_y}
+    canvas.directions = {source: "INPUT", output: "OUTPUT"}
     first = route.track(0)
     for name, y in rows.items():
         canvas.box("met2", 0, y - route.BUS, width, y + route.BUS, name)

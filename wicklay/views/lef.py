@@ -85,7 +85,8 @@ def block(canvas, obstruction):
              f"  SIZE {number(width)} BY {number(height)} ;", "  SYMMETRY X Y ;"]
     for net, rects in sorted(stubs(canvas, obstruction).items(), key=lambda item: (item[0] in SUPPLIES, item[0])):
         kind = net.rstrip("0123456789")
-        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(kind, 'INPUT')} ;",
+        direction = canvas.directions.get(net) or DIRECTIONS.get(kind, "INPUT")
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;",
                   f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT", "      LAYER met2 ;"]
         lines += [f"        RECT {' '.join(number(value) for value in rect)} ;" for rect in sorted(rects)]
         lines += ["    END", f"  END {net}"]
