@@ -19,6 +19,7 @@ SAMPLES = {
     "ring_pfet":     ("device", ["M1"]),
     "strap_ptap":    ("decap",  ["DECAP"]),
     "strap_bitcell": ("decap",  ["DECAP"]),
+    "precharge":     ("device", ["M1"]),
 }
 BITCELL = "bitcell_asym6t"
 # Its sizes are held to its description in test_assist.py

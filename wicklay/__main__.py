@@ -29,7 +29,7 @@ def build(name, root, out):
         lef_folder.mkdir(parents=True, exist_ok=True)
         (lef_folder / f"{name}.lef").write_text(lef.macro(canvas))
         (lef_folder / f"{lef.SITE}.lef").write_text(lef.site(canvas.size[1]))
-    elif entry["generator"] in ("array", "assist", "chain"):
+    elif entry["generator"] in ("array", "assist", "chain", "precharge"):
         lef_folder = out / "lef"
         lef_folder.mkdir(parents=True, exist_ok=True)
         (lef_folder / f"{name}.lef").write_text(lef.block(canvas, canvas.obstruction))

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from wicklay import description
-from wicklay.cells import array, assist, assisted, bitcell, mirror, quad, strap_tile
+from wicklay.cells import array, assist, assisted, bitcell, mirror, precharge, quad, strap_tile
 from wicklay.description import DescriptionError
 from wicklay.primitives import chain, mos, pair, ring, strap
 
@@ -21,11 +21,12 @@ DRAW = {
     "mirror":     lambda entry, root, layout: mirror.draw(entry, root, layout, generate),
     "assisted":   lambda entry, root, layout: assisted.draw(entry, root, layout, generate),
     "assist":     assist.draw,
+    "precharge":  precharge.cell,
 }
 
 # Port order of the blocks that a typed netlist instantiates
 PORTS = {"mos": mos.ports, "pair": pair.ports, "strap": strap.ports, "ring": ring.ports,
-         "chain": chain.ports}
+         "chain": chain.ports, "precharge": precharge.ports}
 
 # Each takes (entry, root) and returns the text of a typed netlist. The
 # bitcell and its strap tile have none: their schematics are drawn in xschem.
