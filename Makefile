@@ -8,8 +8,8 @@ BUILD   := build
 SOURCES := $(shell find wicklay -name '*.py' 2>/dev/null)
 CELLS   := $(wildcard cells/*.yaml)
 
-# Cells of the chain generator and the samples' mirror blocks, sized on
-# extracted loads
+# Inverter chains and their mirror blocks, sized on extracted loads. A
+# driver built on the chain generator is drawn with the chains.
 SIZED  := $(patsubst cells/%.yaml,%,$(shell grep -l '^generator: *chain' cells/*.yaml))
 CHAINS := $(sort $(patsubst cells/%.yaml,%,$(wildcard cells/chain_*.yaml)) $(SIZED))
 LOADS  := $(sort $(shell sed -n 's/^load:.*cell: *\([A-Za-z0-9_]*\).*/\1/p' cells/*.yaml))

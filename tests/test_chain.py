@@ -2,6 +2,8 @@
 # test_chain.py  tapered inverter chain: sizes, loads, netlist and layout
 # ---------------------------------------------------------------------------
 
+import re
+
 import klayout.db as db
 import pytest
 
@@ -334,3 +336,43 @@ def test_rails_clear_the_widest_stage_in_either_order(monkeypatch, widths):
     assert diff.separation_check(tap, round(0.27 / canvas.layout.dbu)).is_empty()
     assert (canvas.region("nsdm") & canvas.region("psdm")).is_empty()
     assert (canvas.region("poly") & diff).merged().count() == 2 * sum(stage.fingers for stage in stages)
+
+
+# ---------------------------------------------------------------------------
+# Input inverter and renamed pins
+# ---------------------------------------------------------------------------
+
+
+def test_input_inverter_leads_netlist_and_layout(monkeypatch):
+    stages = [chain.split(1, 0.42, 0.84), chain.split(2, 1.6, 3.2)]
+    made = chain.Design("lead", 1.0, 20.0, "rated", 1.6, 3.6, stages, chain.split(0, 0.5, 1.0))
+    monkeypatch.setattr(chain, "design", lambda entry, root: made)
+    entry = {"cell": "lead", "pins": {"IN": "DIN", "OUT": "WBL"}}
+
+    text = chain.netlist(entry, None)
+    assert ".subckt lead DIN WBL VDD VSS" in text.splitlines()
+    nets = {instance.split("_")[0]: (drain, gate) for instance, drain, gate, *_ in netlist_devices(text, "lead")}
+    assert nets == {"XN0": ("OUT0", "DIN"), "XP0": ("OUT0", "DIN"), "XN1": ("OUT1", "OUT0"),
+                    "XP1": ("OUT1", "OUT0"), "XN2": ("WBL", "OUT1"), "XP2": ("WBL", "OUT1")}
+
+    canvas = chain.cell(entry)
+    poly, diff = canvas.region("poly"), canvas.region("diff")
+    assert (poly & diff).merged().count() == 2 * (1 + sum(stage.fingers for stage in stages))
+    assert sorted(canvas.pins) == ["DIN", "VDD", "VSS", "WBL"]
+
+
+def test_chain_without_pins_keeps_its_ports():
+    assert chain.ports({"cell": "plain"}) == ["IN", "OUT", "VDD", "VSS"]
+    assert chain.ports({"cell": "driver", "pins": {"IN": "DIN"}}) == ["DIN", "OUT", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({"IN": "VDD"}, "the ports VDD, OUT, VDD, VSS must differ"),
+    ({"IN": "din", "OUT": "DIN"}, "the ports din, DIN, VDD, VSS must differ"),
+    ({"OUT": "OUT2"}, "OUT2 is the name of a net between stages"),
+    ({"IN": ""}, "'' is not a port name"),
+    ({"EN": "E"}, "unknown key EN"),
+    ("DIN", "must map IN and OUT to port names")])
+def test_bad_pins_fail(pins, message):
+    with pytest.raises(DescriptionError, match=re.escape(message)):
+        chain.names({"cell": "driver", "pins": pins})

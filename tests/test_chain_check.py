@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 
 import pytest
@@ -207,6 +208,51 @@ def test_bad_load_fails(judged, name, fault):
     assert fault in line
 
 # ---------------------------------------------------------------------------
+# Input inverter and renamed pins
+# ---------------------------------------------------------------------------
+# The driver cases run from DIN to WBL through an input inverter ahead of the
+# two stages of chain_n2_case.
+
+
+def test_input_inverter_is_left_out_of_the_ratio(judged):
+    line = judged("driver_case", 3.1)
+    assert line == ("PASS chain driver_case: drawn ratio 3.00, computed 3.10 "
+                    "(CL 31.2 fF = wiring 1.2 + rated 30.0, Cg1 3.25 fF, N 2, after an input inverter)")
+
+
+@pytest.mark.parametrize("name, kind, drawn", [
+    ("driver_input_nfet_wide",   "nfet", "0.466"),
+    ("driver_input_pfet_narrow", "pfet", "0.748")])
+def test_input_inverter_off_its_widths_fails(judged, name, kind, drawn):
+    line = judged(name)
+    other = "pfet" if kind == "nfet" else "nfet"
+    assert line.startswith(f"FAIL chain {name}: drawn ratio 3.00, computed 3.00 ")
+    assert f"input inverter {kind} is {drawn} um where input gives" in line
+    assert f"input inverter {other}" not in line
+    assert "stage 1 " not in line
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("driver_no_input",          "2 stages traced from DIN to WBL where the description has 2 and an input inverter"),
+    ("driver_undescribed_input", "3 stages traced from DIN to WBL where the description has 2"),
+    ("driver_wrong_pins",        ".subckt driver_wrong_pins has no port D"),
+    ("driver_garbled_pins",      "pins: the ports VDD, WBL, VDD, VSS must differ"),
+    ("driver_garbled_input",     "input: must be a mapping with wn and wp")])
+def test_bad_driver_fails(judged, name, fault):
+    line = judged(name)
+    assert line.startswith(f"FAIL chain {name}: ")
+    assert fault in line
+
+
+@pytest.mark.parametrize("pins, fault", [
+    ({"IN": "A", "CLK": "B"}, "must map IN and OUT to port names"),
+    ({"IN": "2A"}, "pins.IN: '2A' is not a port name"),
+    ({"OUT": "vss"}, "the ports IN, vss, VDD, VSS must differ")])
+def test_garbled_pins_fail(pins, fault):
+    with pytest.raises(ValueError, match=re.escape(fault)):
+        chain.port_names({"pins": pins}, "here")
+
+# ---------------------------------------------------------------------------
 # Missing and garbled inputs
 # ---------------------------------------------------------------------------
 
@@ -336,7 +382,8 @@ def test_repository_chains_are_judged(repo, tmp_path, capsys):
     assert main(["--root", str(repo), "--out", str(tmp_path), "check", "chain"]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(":")[0] for line in lines] == ["FAIL chain chain_n2_rbl", "FAIL chain chain_n2_wbl",
-                                                     "FAIL chain read_amp"]
+                                                     "FAIL chain read_amp",
+                                                     "FAIL chain write_driver"]
     assert all("no such netlist" in line for line in lines)
 
 

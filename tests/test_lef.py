@@ -14,7 +14,7 @@ from wicklay.views import lef
 
 TILES = ["bitcell_asym6t", "strap_bitcell"]
 BLOCKS = ["array_8x8", "array_8x16", "array_2x2", "column_16", "write_assist", "chain_n2_rbl", "chain_n2_wbl",
-          "read_amp", "precharge"]
+          "read_amp", "precharge", "write_driver"]
 
 
 def macro_size(built, name):

@@ -22,6 +22,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.pins = {}
         self.nets = {}
+        # LEF directions that a generator sets apart from those of the net names
         self.directions = {}
 
     def layer(self, name, table=tech.LAYERS):

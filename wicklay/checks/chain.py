@@ -14,14 +14,12 @@ from pathlib import Path
 from wicklay.checks import failed
 from wicklay.checks.pins import described, guarded
 
-NFET     = "sky130_fd_pr__nfet_01v8"
-PFET     = "sky130_fd_pr__pfet_01v8"
-KIT      = "sky130_fd_pr__"
-RAILS    = {NFET: "VSS", PFET: "VDD"}
-SUPPLIES = ("VDD", "VSS")
-
-# Signal ports of a chain whose description names none
-SIGNALS  = {"input": "IN", "output": "OUT"}
+NFET   = "sky130_fd_pr__nfet_01v8"
+PFET   = "sky130_fd_pr__pfet_01v8"
+KIT    = "sky130_fd_pr__"
+PORTS  = ("IN", "OUT", "VDD", "VSS")
+RAILS  = {NFET: "VSS", PFET: "VDD"}
+PORT   = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # Limits, as fractions
 RATIO      = 0.10
@@ -194,15 +192,17 @@ def read(path, name, own=True):
 # ---------------------------------------------------------------------------
 
 
-def traced(netlist, start="IN", end="OUT"):
-    """The stages from the input to the output, in order, whatever the order
-    of the lines.
+def traced(netlist, pins=None):
+    """The stages from IN to OUT, in order, whatever the order of the lines.
 
     Every fet gated by a stage's input with one terminal on its own rail
     (VSS for an nfet, VDD for a pfet) is a finger of that stage, and its other
-    terminal is the stage's output. A device left over fails the chain.
+    terminal is the stage's output. A device left over fails the chain. pins
+    gives the names that the cell's ports carry in place of IN and OUT.
     """
-    missing = [port for port in (start, end, *SUPPLIES) if port not in netlist.ports]
+    pins = pins or {port: port for port in PORTS}
+    start, end = pins["IN"], pins["OUT"]
+    missing = [pins[port] for port in PORTS if pins[port] not in netlist.ports]
     if missing:
         raise ValueError(f"{netlist.path}: .subckt {netlist.name} has no port {', '.join(missing)}")
     gated = defaultdict(list)
@@ -230,7 +230,7 @@ def traced(netlist, start="IN", end="OUT"):
         for model, kind in ((NFET, "nfet"), (PFET, "pfet")):
             if not widths[model]:
                 raise ValueError(f"stage {position} on {net} has no {kind}")
-        if output in seen or output in SUPPLIES:
+        if output in seen or output in ("VDD", "VSS"):
             raise ValueError(f"stage {position} on {net} drives {output}, not a new net")
         stages.append(Stage(net, output, widths[NFET], widths[PFET]))
         seen.add(output)
@@ -335,22 +335,30 @@ def positive(value, where):
     return float(value)
 
 
-def signals(entry, where):
-    """(input, output) of a chain, IN and OUT unless its description names them."""
-    given = entry.get("ports", SIGNALS)
-    if not isinstance(given, dict) or set(given) != set(SIGNALS):
-        raise ValueError(f"{where}.ports: must map input and output to port names, found {given!r}")
-    start, end = given["input"], given["output"]
-    for value in (start, end):
-        if not isinstance(value, str) or not value or value in SUPPLIES:
-            raise ValueError(f"{where}.ports: {value!r} is not a signal port name")
-    if start == end:
-        raise ValueError(f"{where}.ports: input and output are both {start}")
-    return start, end
+def widths(entry, key, where):
+    """(wn, wp) of a mapping of the description."""
+    found = entry[key]
+    if not isinstance(found, dict) or not {"wn", "wp"} <= set(found):
+        raise ValueError(f"{where}.{key}: must be a mapping with wn and wp")
+    return tuple(positive(found[width], f"{where}.{key}.{width}") for width in ("wn", "wp"))
+
+
+def port_names(entry, where):
+    """The names that a description's pins give IN and OUT, the rest as they are."""
+    pins = entry.get("pins", {})
+    if not isinstance(pins, dict) or not set(pins) <= {"IN", "OUT"}:
+        raise ValueError(f"{where}.pins: must map IN and OUT to port names, found {pins!r}")
+    for key, value in pins.items():
+        if not isinstance(value, str) or not PORT.fullmatch(value):
+            raise ValueError(f"{where}.pins.{key}: {value!r} is not a port name")
+    found = {**{port: port for port in PORTS}, **pins}
+    if len({value.upper() for value in found.values()}) != len(PORTS):
+        raise ValueError(f"{where}.pins: the ports {', '.join(found.values())} must differ")
+    return found
 
 
 def limits(entry, name):
-    """(stages, (wn, wp), load, (input, output)) of a chain's description."""
+    """(stages, (wn, wp), load, input (wn, wp) or None, port names) of a chain's description."""
     where = f"cells/{name}.yaml"
     missing = [key for key in ("stages", "first", "load") if key not in entry]
     if missing:
@@ -359,10 +367,8 @@ def limits(entry, name):
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ValueError(f"{where}.stages: must be a whole number of at least 1, found {count!r}")
 
-    first = entry["first"]
-    if not isinstance(first, dict) or not {"wn", "wp"} <= set(first):
-        raise ValueError(f"{where}.first: must be a mapping with wn and wp")
-    widths = tuple(positive(first[key], f"{where}.first.{key}") for key in ("wn", "wp"))
+    first = widths(entry, "first", where)
+    lead = widths(entry, "input", where) if "input" in entry else None
 
     load = entry["load"]
     if not isinstance(load, dict) or set(load) not in ({"rated_ff"}, {"cell", "net"}):
@@ -373,7 +379,7 @@ def limits(entry, name):
             raise ValueError(f"{where}.load.rated_ff: must be a number of at least 0, found {rated!r}")
     elif not all(isinstance(load[key], str) and load[key] for key in ("cell", "net")):
         raise ValueError(f"{where}.load: cell and net must be names")
-    return count, widths, load, signals(entry, where)
+    return count, first, load, lead, port_names(entry, where)
 
 # ---------------------------------------------------------------------------
 # Judgement
@@ -419,29 +425,40 @@ def judge(out, name, entry, cache):
     steps between two unclamped stages are judged, and a chain with fewer
     than two unclamped stages fails. The drawn first stage must match the
     described widths, and the nfet and pfet ratios of a step must agree.
+    An input inverter that the description names is traced ahead of stage 1,
+    held to its own widths and left out of the ratio.
     """
-    count, (wn, wp), load, (start, end) = limits(entry, name)
+    count, (wn, wp), load, lead, pins = limits(entry, name)
     netlist = read(out / "extracted" / f"{name}.spice", name)
-    stages = traced(netlist, start, end)
-    if len(stages) != count:
-        raise ValueError(f"{len(stages)} stages traced from {start} to {end} where the description has {count}")
+    stages = traced(netlist, pins)
+    expected = count + (1 if lead else 0)
+    if len(stages) != expected:
+        ahead = " and an input inverter" if lead else ""
+        raise ValueError(f"{len(stages)} stages traced from {pins['IN']} to {pins['OUT']} where the "
+                         f"description has {count}{ahead}")
+    faults = []
+    if lead:
+        for kind, drawn, wanted in (("nfet", stages[0].nfet, lead[0]), ("pfet", stages[0].pfet, lead[1])):
+            if abs(drawn / wanted - 1) > FIRST + 1e-9:
+                faults.append(f"input inverter {kind} is {drawn:.3f} um where input gives {wanted:g} um")
+        stages = stages[1:]
 
-    wiring = netlist.on(end)
+    wiring = netlist.on(pins["OUT"])
     rated, note = rated_load(out, load, cache)
     gate = measured(cache, ("gate", wn, wp), gate_capacitance, wn, wp)
     total = wiring + rated
     computed = (total / gate) ** (1 / count)
+    ahead = ", after an input inverter" if lead else ""
     figures = (f"(CL {total / FF:.1f} fF = wiring {wiring / FF:.1f} + rated {rated / FF:.1f}, "
-               f"Cg1 {gate / FF:.2f} fF, N {count}){note}")
+               f"Cg1 {gate / FF:.2f} fF, N {count}{ahead}){note}")
 
     smallest = min(wn, wp)
     unclamped = [index for index in range(count) if smallest * computed ** index >= CLAMP * (1 - 1e-9)]
     if len(unclamped) < 2:
         return failed("chain", name, [
             f"{len(unclamped)} of {count} stages above the {CLAMP} um clamp, fewer than two, so there is "
-            f"no ratio to judge (computed ratio {computed:.2f} {figures})"])
+            f"no ratio to judge (computed ratio {computed:.2f} {figures})", *faults])
 
-    faults = []
     for kind, drawn, wanted in (("nfet", stages[0].nfet, wn), ("pfet", stages[0].pfet, wp)):
         if abs(drawn / wanted - 1) > FIRST + 1e-9:
             faults.append(f"stage 1 {kind} is {drawn:.3f} um where first gives {wanted:g} um")

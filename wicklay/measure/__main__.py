@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from wicklay.measure import amplifier, butterfly, ncurve, pattern, retention
+from wicklay.measure import amplifier, butterfly, ncurve, pattern, retention, write_driver
 from wicklay.measure.wrdata import MeasureError, column, only
 
 
@@ -36,6 +36,7 @@ FIGURES = {
     "ncurve": trip,
     "pattern": pattern.figures,
     "amplifier": amplifier.figures,
+    "write_driver": write_driver.figures,
 }
 
 

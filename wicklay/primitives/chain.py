@@ -18,8 +18,11 @@ from wicklay.primitives import mos, route, strap
 from wicklay.tech import sky130 as tech
 from wicklay.views import spice
 
-KEYS  = ["cell", "generator", "row", "tap_distance", "stages", "first", "load", "ports"]
+KEYS  = ["cell", "generator", "row", "tap_distance", "stages", "first", "load", "input", "pins"]
 PORTS = ["IN", "OUT", "VDD", "VSS"]
+NAMED = ("IN", "OUT")
+NAME  = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+INNER = re.compile(r"^OUT[0-9]+$", re.I)
 
 # Lines already printed by this process, so that a cell drawn twice, alone
 # and inside its mirror block, reports once
@@ -57,10 +60,16 @@ class Design:
     gate: float
     ratio: float
     stages: list
+    lead: Stage = None
 
     @property
     def load(self):
         return self.own + self.rated
+
+    @property
+    def drawn(self):
+        """Every stage in the order of the signal, the input inverter first."""
+        return ([self.lead] if self.lead else []) + self.stages
 
 
 def say(line):
@@ -94,7 +103,35 @@ def read(entry):
         load = {"rated_ff": float(rated)}
     elif not all(isinstance(load[key], str) and load[key] for key in ("cell", "net")):
         raise DescriptionError(f"{where}.load: cell and net must be names, found {load!r}")
-    return {"stages": stages, "first": first, "load": load, "ports": named(entry, where)}
+
+    lead = None
+    if "input" in entry:
+        lead = entry["input"]
+        if not isinstance(lead, dict):
+            raise DescriptionError(f"{where}.input: must map wn and wp to widths in um")
+        allow(lead, ["wn", "wp"], f"{where}.input")
+        require(lead, ["wn", "wp"], f"{where}.input")
+        lead = {key: length(lead[key], f"{where}.input.{key}", LEAST_W) for key in ("wn", "wp")}
+    return {"stages": stages, "first": first, "load": load, "input": lead, "pins": names(entry)}
+
+
+def names(entry):
+    """Port names of the cell, IN and OUT renamed by the description's pins."""
+    where = f"{entry.get('cell', 'chain')}.pins"
+    pins = entry.get("pins", {})
+    if not isinstance(pins, dict):
+        raise DescriptionError(f"{where}: must map IN and OUT to port names")
+    allow(pins, NAMED, where)
+    for key, value in pins.items():
+        if not isinstance(value, str) or not NAME.match(value):
+            raise DescriptionError(f"{where}.{key}: {value!r} is not a port name")
+        if INNER.match(value):
+            raise DescriptionError(f"{where}.{key}: {value} is the name of a net between stages")
+    found = {**{key: key for key in PORTS}, **pins}
+    chosen = [found[key] for key in PORTS]
+    if len({name.upper() for name in chosen}) != len(chosen):
+        raise DescriptionError(f"{where}: the ports {', '.join(chosen)} must differ")
+    return found
 
 
 def stage_ratio(load, gate, stages):
@@ -127,37 +164,6 @@ def split(number, nfet, pfet):
     fingers = max(1, math.ceil(max(nfet, pfet) / FINGER - SLACK))
     fingers = min(fingers, max(1, math.floor(min(nfet, pfet) / LEAST_W + SLACK)))
     return Stage(number, fingers, tech.snap(nfet / fingers), tech.snap(pfet / fingers))
-
-# ---------------------------------------------------------------------------
-# Ports
-# ---------------------------------------------------------------------------
-# A description may rename IN and OUT after the nets that the chain serves
-# (RBL and DOUT in the read amplifier). The nets between stages keep the
-# names OUT1 .. OUTN-1, so no port may take one of them.
-
-DEFAULT  = {"input": "IN", "output": "OUT"}
-NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-INNER    = re.compile(r"^OUT\d+$", re.I)
-
-
-def named(entry, where="chain"):
-    """(input, output) port names of a chain."""
-    given = entry.get("ports", DEFAULT)
-    if not isinstance(given, dict):
-        raise DescriptionError(f"{where}.ports: must map input and output to port names")
-    allow(given, list(DEFAULT), f"{where}.ports")
-    require(given, list(DEFAULT), f"{where}.ports")
-    found = []
-    for key in DEFAULT:
-        value = given[key]
-        if not isinstance(value, str) or not NET_NAME.match(value):
-            raise DescriptionError(f"{where}.ports.{key}: {value!r} is not a port name")
-        if value.upper() in ("VDD", "VSS") or INNER.match(value):
-            raise DescriptionError(f"{where}.ports.{key}: {value} is taken by a supply or a net between stages")
-        found.append(value)
-    if found[0].upper() == found[1].upper():
-        raise DescriptionError(f"{where}.ports: input and output are both {found[0]}")
-    return tuple(found)
 
 # ---------------------------------------------------------------------------
 # Extracted netlists
@@ -322,6 +328,10 @@ def device_capacitance(root, path, name, net):
 # ---------------------------------------------------------------------------
 
 
+def title(stage):
+    return "input" if stage.number == 0 else f"stage {stage.number}"
+
+
 def extracted(root, name):
     return Path(root) / "build" / "extracted" / f"{name}.spice"
 
@@ -343,15 +353,16 @@ def design(entry, root):
         parts = f"{load['cell']} {load['net']} wiring {wire_part:.2f} + devices {device_part:.2f}"
 
     own_path = extracted(root, where)
-    output = size["ports"][1]
-    own = wiring(own_path, where, output) if own_path.is_file() else 0.0
+    own = wiring(own_path, where, size["pins"]["OUT"]) if own_path.is_file() else 0.0
     gate = input_capacitance(root, size["first"])
     ratio, stages = sizes(size["first"], own + rated, gate, size["stages"], where)
-    made = Design(where, own, rated, parts, gate, ratio, stages)
+    lead = split(0, size["input"]["wn"], size["input"]["wp"]) if size["input"] else None
+    made = Design(where, own, rated, parts, gate, ratio, stages, lead)
 
-    widths = ", ".join(f"stage {stage.number} nfet {stage.widths[0]:.3f} pfet {stage.widths[1]:.3f}"
-                       f" ({stage.fingers} finger{'s' if stage.fingers > 1 else ''})" for stage in stages)
-    own_text = f"{output} wiring {own:.2f}" if own_path.is_file() else f"{output} wiring 0 (not extracted yet)"
+    widths = ", ".join(f"{title(stage)} nfet {stage.widths[0]:.3f} pfet {stage.widths[1]:.3f}"
+                       f" ({stage.fingers} finger{'s' if stage.fingers > 1 else ''})" for stage in made.drawn)
+    out = size["pins"]["OUT"]
+    own_text = f"{out} wiring {own:.2f}" if own_path.is_file() else f"{out} wiring 0 (not extracted yet)"
     say(f"{where}: CL {made.load:.2f} fF ({own_text} + {parts}), Cg1 {gate:.3f} fF, "
         f"F {made.load / gate:.2f}, f {ratio:.4f}, {widths} um")
     return made
@@ -361,8 +372,8 @@ def design(entry, root):
 # ---------------------------------------------------------------------------
 
 
-def net(number, stages, output="OUT"):
-    return output if number == stages else f"OUT{number}"
+def net(number, stages, pins=None):
+    return (pins or {}).get("OUT", "OUT") if number == stages else f"OUT{number}"
 
 
 def devices(stage, gate, drain):
@@ -373,17 +384,20 @@ def devices(stage, gate, drain):
 
 
 def ports(entry):
-    return [*named(entry, entry.get("cell", "chain")), "VDD", "VSS"]
+    found = names(entry)
+    return [found[key] for key in PORTS]
 
 
 def netlist(entry, root):
     made = design(entry, root)
+    pins = names(entry)
     count = len(made.stages)
-    source, output = named(entry, entry["cell"])
     lines = [f"* CL {made.load:.3f} fF, Cg1 {made.gate:.4f} fF, f {made.ratio:.4f}"]
-    for stage in made.stages:
-        gate = source if stage.number == 1 else net(stage.number - 1, count)
-        lines += devices(stage, gate, net(stage.number, count, output))
+    gate = pins["IN"]
+    for stage in made.drawn:
+        drain = net(stage.number, count, pins)
+        lines += devices(stage, gate, drain)
+        gate = drain
     return spice.subckt(entry, "wicklay.primitives.chain", ports(entry), lines)
 
 # ---------------------------------------------------------------------------
@@ -460,9 +474,9 @@ def rail(canvas, kind, y, left, right):
 
 def cell(entry, root=None, layout=None):
     made = design(entry, root)
-    stages = made.stages
+    stages = made.drawn
     where = entry["cell"]
-    source, output = named(entry, where)
+    pins = names(entry)
 
     # Tracks: VSS rail, OUT, IN at the gate contacts, VDD rail
     widest_n = max(stage.nfet for stage in stages)
@@ -527,8 +541,7 @@ def cell(entry, root=None, layout=None):
     canvas.via(drawn[0][0].columns[0], in_y)
 
     # Buses and pins
-    rows = {"VSS": vss_y, output: out_y, source: in_y, "VDD": vdd_y}
-    canvas.directions = {source: "INPUT", output: "OUTPUT"}
+    rows = {"VSS": vss_y, pins["OUT"]: out_y, pins["IN"]: in_y, "VDD": vdd_y}
     first = route.track(0)
     for name, y in rows.items():
         canvas.box("met2", 0, y - route.BUS, width, y + route.BUS, name)
@@ -538,4 +551,5 @@ def cell(entry, root=None, layout=None):
 
     # The abstract's pins are the bus ends on the left edge
     canvas.obstruction = (route.PITCH, 0, width, height)
+    canvas.directions = {pins["IN"]: "INPUT", pins["OUT"]: "OUTPUT"}
     return canvas

@@ -7,4 +7,4 @@ generator: chain
 stages:    2
 first:     {wn: 0.42, wp: 0.84}
 load:      {rated_ff: 30}
-ports:     {input: RBL, output: DOUT}
+pins:      {IN: RBL, OUT: DOUT}

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# chain_n2_named_garbled.yaml  ports as a list, not a mapping
+# chain_n2_named_garbled.yaml  pins as a list, not a mapping
 # ---------------------------------------------------------------------------
 
 cell:      chain_n2_named_garbled
@@ -7,4 +7,4 @@ generator: chain
 stages:    2
 first:     {wn: 0.42, wp: 0.84}
 load:      {rated_ff: 30}
-ports:     [RBL, DOUT]
+pins:      [RBL, DOUT]
