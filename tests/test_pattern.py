@@ -248,12 +248,14 @@ def test_plain_deck_has_steady_supply():
     assert "pulse({vdd} {vdd-" not in deck
 
 
-def test_deck_names_no_listed_cell_but_the_array():
+def test_deck_names_only_the_signed_off_cells():
     listed = {path.stem for path in (REPO / "cells").glob("*.yaml")}
     deck = pattern.deck(False)
     used = {[word for word in line.split() if "=" not in word][-1]
             for line in deck.splitlines() if line.startswith("x")}
-    assert used & listed == {"array_8x8", "write_assist"}
+    assert used & listed == {"array_8x8", "write_assist", "write_driver", "precharge"}
+    # the kit devices are those of the bench's own inverter
+    assert used - listed == {"pattern_inverter", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
 # ---------------------------------------------------------------------------
 # Judge
@@ -835,7 +837,8 @@ def schematic_deck(text, corner="tt"):
     """A bench of the array run on the schematic netlists, as signoff runs it on the extracted one."""
     title, _, body = text.partition("\n")
     spice = REPO / "build" / "spice"
-    includes = [spice / f"{name}.spice" for name in ("bitcell_asym6t", "strap_bitcell", "array_8x8", "write_assist")]
+    includes = [spice / f"{name}.spice"
+                for name in ("bitcell_asym6t", "strap_bitcell", "array_8x8", "write_assist", "write_driver", "precharge")]
     for path in includes:
         assert path.is_file(), f"{path} is missing: make all writes it"
     return "\n".join([title, models(corner), *(f".include {path}" for path in includes),

@@ -72,9 +72,7 @@ WORD_DRIVER   = ((0.42, 0.84), (2.0, 4.0))
 READ_DRIVER   = ((0.42, 0.84), (1.0, 2.0))
 ENABLE_DRIVER = ((0.42, 0.84), (1.0, 2.0))
 BOOST_DRIVER  = ((0.42, 0.84), (0.42, 0.84))
-BIT_DRIVER    = (2.0, 4.0)
 PRE_DRIVER    = (1.0, 2.0)
-PRECHARGE     = 1.0
 
 PJ = 1e-12
 UA = 1e-6
@@ -313,8 +311,7 @@ def deck(droop=False, data=DATA):
     for index in range(BITS):
         levels = [bit(data[cycle.word], index) for cycle in writes] + [1 - bit(data[writes[-1].word], index)]
         lines.append(f"vdin{index} din{index} 0 {steps(levels, times)}")
-        lines.append(f"xwbl{index} din{index} wbl{index} vdd vss pattern_inverter "
-                     f"wn={BIT_DRIVER[0]} wp={BIT_DRIVER[1]}")
+        lines.append(f"xwbl{index} din{index} wbl{index} vdd vss write_driver")
     lines.append("")
 
     # Precharge on but for each read word line's pulse
@@ -325,7 +322,7 @@ def deck(droop=False, data=DATA):
     lines += ["* read bitline precharge", f"vpre pre 0 {pwl(points)}",
               f"xpre pre pcb vdd vss pattern_inverter wn={PRE_DRIVER[0]} wp={PRE_DRIVER[1]}"]
     for index in range(BITS):
-        lines.append(f"xpre{index} rbl{index} pcb vdd vdd sky130_fd_pr__pfet_01v8 w={PRECHARGE} l=0.15")
+        lines.append(f"xpre{index} rbl{index} pcb vdd precharge")
     lines.append("")
 
     lines += ["* every cell starts at the complement of its write"]
