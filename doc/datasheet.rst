@@ -343,7 +343,10 @@ table below.
        extracted netlist plus the rated load, and Cg1 comes from the
        check's own ngspice run of one inverter of the ``first`` widths,
        never from the drawn stage 1. A chain with fewer than two stages
-       above the 0.42 um clamp fails, because it has no ratio to judge.
+       above the 0.42 um clamp fails, because it has no ratio to judge. An
+       input inverter that the description names (``input``) is traced
+       ahead of stage 1, held to its widths within 10 % and left out of
+       the ratio, and ports renamed by ``pins`` are traced by their names.
      - cells of other generators
 
 The tap check judges the whole n-well, not only the diffusion in it, which
@@ -380,7 +383,10 @@ rails, each stage's drains joined to the next stage's gates on met1, with
 the buses IN, OUT, VDD and VSS on met2 across the cell. L is 0.15 um in
 every stage. The description gives ``stages`` (N), ``first`` (the nfet and
 pfet widths of stage 1) and ``load``, either a rated capacitance
-(``rated_ff``) or a net of another listed cell (``cell`` and ``net``).
+(``rated_ff``) or a net of another listed cell (``cell`` and ``net``). Two
+keys are optional: ``input``, the widths of an inverter placed ahead of
+stage 1 and left out of the sizing, and ``pins``, names that replace IN and
+OUT. The write driver and the read amplifier use them (Section 5).
 
 The stages are sized from the load backwards. The load CL is the wiring
 capacitance of the chain's own OUT net in its extracted netlist plus the
@@ -587,12 +593,14 @@ every cell is set by ``.ic`` to the complement of its write.
 0x55  0xA3  0x0F  0x96  0x3C  0xE1  0x5A  0xC6
 ====  ====  ====  ====  ====  ====  ====  ====
 
-The lines are driven by transistor-level drivers of the testbench from
-pulse sources. Every driver, the precharge and the assist hang on the
-bench's one VDD node, which is the drooped node in ``pattern_droop``. The
-final stage of each write word-line driver has its source on the assist's
-rail VWL, so the selected word line follows the boost. The drivers are given
-in the table below (L = 0.15 um).
+The write bitlines are driven by the signed-off ``write_driver`` and the
+read bitlines precharged by the signed-off ``precharge`` (Section 5), both
+extracted. The word lines, WE and BST are driven by transistor-level
+drivers of the testbench from pulse sources. Every driver, the precharge
+and the assist hang on the bench's one VDD node, which is the drooped node
+in ``pattern_droop``. The final stage of each write word-line driver has its
+source on the assist's rail VWL, so the selected word line follows the
+boost. The drivers are given in the table below (L = 0.15 um).
 
 =============  ==========================================  ==================
 line           driver                                      W n / p (um)
@@ -605,9 +613,10 @@ WE             two inverters                               0.42 / 0.84, then
                                                            1.0 / 2.0
 BST            two inverters                               0.42 / 0.84, then
                                                            0.42 / 0.84
-WBL            one inverter from DIN, so WBL is DIN's      2.0 / 4.0
+WBL            ``write_driver`` from DIN, so WBL is DIN's   Section 5.1
                complement
-RBL            pfet to VDD, gate from one inverter         1.0, inverter
+RBL            ``precharge``, PRE_N from one inverter      Section 5.2,
+                                                           inverter
                                                            1.0 / 2.0
 =============  ==========================================  ==================
 
@@ -650,7 +659,7 @@ slowest time from a read word line's input edge to RBL at half VDD over the
 32 reads of a 0, and ``recharge_ns``, the slowest time from the precharge's
 input edge to RBL back at 90 % of VDD, and fails the run if a recharge is
 not done before the next read's precharge turns off, 0.45 ns later. RBL is
-at half VDD within 0.28 ns at every corner, but the pulse is 0.75 ns,
+at half VDD within 0.29 ns at every corner, but the pulse is 0.75 ns,
 because the level of RWL is judged over the last 0.25 ns of the pulse. A
 first try at a 0.5 ns pulse failed that judge on the schematic array at tt
 (RWL at 1.809 V, in the ringing that the trapezoidal rule leaves after the
@@ -696,31 +705,32 @@ through every word-line pulse of the writes and the reads and at each
 write's sample, and high while DIN changes and as WE rises.
 
 The figures at each corner are given in the table below, from one run of
-``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``b42212d``, at
-1.8 V and 27 C on the extracted array and assist. The energy is the mean
-over the eight writes of the energy that the assist draws from VDD in a
-write cycle, less the energy that its rail VWL hands on to the word-line
-drivers; the static current is the assist's own current as BST rises.
+``signoff run signoff/sram.toml`` (SIGNOFF OPEN) on commit ``f80aecb``, at
+1.8 V and 27 C on the extracted array, assist, write drivers and precharge.
+The energy is the mean over the eight writes of the energy that the assist
+draws from VDD in a write cycle, less the energy that its rail VWL hands on
+to the word-line drivers; the static current is the assist's own current as
+BST rises.
 
 ===============  =========  ======  ======  ======  ======  ======  ======
 testbench        figure     tt      ss      ff      sf      fs      limit
 ===============  =========  ======  ======  ======  ======  ======  ======
 pattern          errors     0       0       0       0       0       0
-\                energy     1.513   1.295   1.669   1.312   1.713
+\                energy     1.515   1.301   1.671   1.311   1.713
                  (pJ)
-\                dip (mV)   267.8   240.7   287.2   245.9   286.3
-\                static     99.5    84.2    109.0   87.8    115.7
+\                dip (mV)   267.9   240.8   287.2   245.9   286.3
+\                static     99.7    85.0    109.2   87.7    115.6
                  (uA)
-\                read_ns    0.200   0.241   0.174   0.191   0.216
-\                recharge   0.158   0.183   0.146   0.159   0.153
+\                read_ns    0.209   0.252   0.181   0.197   0.224
+\                recharge   0.198   0.234   0.179   0.208   0.195
                  (ns)
 pattern_droop    errors     0       0       0       0       0       0
-\                energy     1.110   0.978   1.280   0.947   1.276
+\                energy     1.111   0.981   1.286   0.949   1.277
                  (pJ)
-\                least dip  242.3   219.6   265.0   220.2   263.9   130 to
+\                least dip  242.4   219.9   265.2   220.3   264.0   130 to
                  (mV)                                               400
-\                read_ns    0.227   0.277   0.195   0.215   0.250
-\                recharge   0.166   0.187   0.152   0.173   0.162
+\                read_ns    0.236   0.288   0.201   0.224   0.259
+\                recharge   0.205   0.239   0.183   0.220   0.199
                  (ns)
 ===============  =========  ======  ======  ======  ======  ======  ======
 
@@ -730,27 +740,29 @@ all flip, where the bare array, in the run on commit ``216b881``, left all
 32 unflipped and read back wrong. The least dip of a
 write under the droop is the own row ``assisted_droop_dip``, held to the
 window of the row ``assisted_dip``. In the same run the highest WWL level
-was 1.902 V (sf) without the droop and 1.766 V (fs) under it, each on its
-boosted rail; the highest RWL was 1.8002 V without the droop and 1.6501 V
-under it, and every WBL level was VDD.
+was 1.902 V (sf) without the droop and 1.767 V (fs) under it, each on its
+boosted rail; the highest RWL was 1.8003 V without the droop and 1.6501 V
+under it, and every WBL level was VDD. The run on commit ``b42212d``, with
+the testbench's own inverter on each WBL and pfet on each RBL, gave the same
+error counts and energies within 1 %.
 
 The energy of the assist per write was compared with a hand calculation at
 tt without the droop: the charge of VDDC, 402.15 fF (Section 4.4) times the
-dip of 267.8 mV times 1.8 V, is 0.194 pJ, and the static current of 99.5 uA
-times 1.8 V over the 7 ns that WE is on is 1.254 pJ. The sum, 1.447 pJ, is
-4.3 % under the 1.513 pJ of the run. The static current is 87 % of the
+dip of 267.9 mV times 1.8 V, is 0.194 pJ, and the static current of 99.7 uA
+times 1.8 V over the 7 ns that WE is on is 1.257 pJ. The sum, 1.451 pJ, is
+4.3 % under the 1.515 pJ of the run. The static current is 87 % of the
 energy, as the design review's finding 6 foresaw.
 
 ``read_ns`` was compared with a second simulation of one read at tt on the
 extracted array (``study/pattern/second.sp``): the read of word 0 with the
-testbench's read driver and precharge, timed by ngspice's own measure from
-the driver's input at half VDD to RBL1 at half VDD, took 174 ps, or 199 ps
-from the start of the 50 ps input edge, against 200 ps in the run. By hand,
-RBL holds 5.65 fF (``study/pattern/hand.sp``, the charge of a step from
-1.8 V to 0.9 V) and one cell's read port sinks 143 uA at 1.8 V and 128 uA
-at 0.9 V, so RBL falls to half VDD in 37 ps once RWL is up; the rest of the
-200 ps is the two stages of the read driver and the rise of RWL through the
-read port's threshold.
+testbench's read driver and the extracted precharge, timed by ngspice's own
+measure from the driver's input at half VDD to RBL1 at half VDD, took
+181 ps, or 206 ps from the start of the 50 ps input edge, against 209 ps in
+the run. By hand, RBL holds 6.51 fF (``study/pattern/hand.sp``, the charge
+of a step from 1.8 V to 0.9 V) and one cell's read port sinks 143 uA at
+1.8 V and 128 uA at 0.9 V, so RBL falls to half VDD in 43 ps once RWL is
+up. The rest of the 209 ps is the two stages of the read driver and the
+rise of RWL through the read port's threshold.
 
 The figure below shows the tt run for word 3 and bit 5, drawn by ``make
 figures`` from the tables of the same run. Word 3 holds 0x96, so the cell
@@ -1081,3 +1093,162 @@ divider, from 0.84 um to 0.42 um in the description and the schematic
 together, so drc and lvs still pass. In ``signoff run signoff/sram.toml`` on
 commit ``b42212d`` the row ``assisted_dip`` caught it at 8 of the 20 points,
 with dips of 90.1 to 178.3 mV against the least of 130 mV.
+
+
+5. Periphery
+============
+
+The periphery of the column is three signed-off cells: the write driver,
+the read bitline precharge and the read amplifier. Each is benched on its
+extracted netlist at the five corners (1.8 V, 27 C), and each holds an own
+row of the specification, its share of the cycle or of the read delay, as
+given in the table below. The figures come from one run of ``signoff run
+signoff/sram.toml`` (SIGNOFF OPEN) on commit ``f80aecb``, in which the three
+cells passed drc, lvs, pex and lef, and from ``python -m wicklay check`` on
+the same build.
+
+=====================  ==============================  ======  ======  ======  ======  ======  =====
+row                    figure                          tt      ss      ff      sf      fs      limit
+=====================  ==============================  ======  ======  ======  ======  ======  =====
+periphery_wbl_edge     slower WBL edge, 10 % to 90 %   0.104   0.123   0.091   0.105   0.104   1.0
+                       (ns)
+periphery_precharge    PRE_N at 50 % to RBL at 90 %    0.200   0.242   0.171   0.224   0.184   1.0
+                       (ns)
+periphery_amp_delay    RBL at the threshold to DOUT    0.240   0.282   0.205   0.234   0.259   1.0
+                       at 50 % (ns)
+=====================  ==============================  ======  ======  ======  ======  ======  =====
+
+All three rows are met.
+
+5.1 Write driver
+----------------
+
+``write_driver`` drives WBL to the complement of DIN, so a write stores
+QB = DIN. It is drawn by the chain generator as an input inverter (key
+``input``) ahead of a chain of two stages, sized on WBL0 of the extracted
+``column_16`` as ``chain_n2_wbl`` is (Section 2.6). The input inverter sets
+the polarity and is not sized by the stage ratio. The key ``pins`` names the
+chain's IN and OUT DIN and WBL. The cell is 3.68 x 5.98 um, with its pins at
+the left ends of its met2 buses, on the routing grid.
+
+The ports are given in the table below.
+
+=====  ======  ===========================================
+port   kind    function
+=====  ======  ===========================================
+DIN    input   data in, stored as QB
+WBL    output  write bitline, the complement of DIN
+VDD    supply  1.8 V
+VSS    ground
+=====  ======  ===========================================
+
+The devices are given in the table below (L = 0.15 um). Stage 2 drives
+CL = 23.53 fF, 1.64 fF of its own WBL wiring and the 21.89 fF of WBL0
+(Section 3.2), at a stage ratio of 3.824.
+
+=======  ===================  ===================
+stage    nfet W (um)          pfet W (um)
+=======  ===================  ===================
+input    0.42                 0.84
+1        0.42                 0.84
+2        2 x 0.805            2 x 1.605
+=======  ===================  ===================
+
+The testbench ``benches/write_driver.sp`` runs the extracted driver on WBL0
+of the extracted ``column_16``, whose VDDC hangs on the extracted
+``write_assist`` with WE and BST timed as in the pattern (Section 3.4). Two
+write cycles write QB of word 15, the cell farthest from the bitline pin, to
+1 and then to 0. The WBL edges are taken as DIN changes, with the word lines
+low. The write time runs from WWL at half VDD to Q = QB and is printed only
+when both writes land. It was 0.265 ns at tt, 0.503 ns at ss, 0.229 ns at
+ff, 0.248 ns at sf and 0.624 ns at fs, and WBL held the rails to within
+0.3 mV at every corner. Column_16 is extracted with capacitance only, so the
+far cell sees the same WBL as the near one.
+
+The edges were compared with 2.2 R C at tt (``study/write_driver/hand.sp``),
+with R the mean of V/I of the last stage's devices over the 10 % to 90 %
+swing (1348 Ohm for the nfets, 1965 Ohm for the pfets) and C the 23.53 fF
+of CL plus 1.91 fF of the stage's own drains. This gives 75.5 ps for the
+fall and 110.0 ps for the rise, against 82.0 ps and 103.8 ps from the
+testbench. The write of Q to 1 at tt was compared with the charge that PD2
+must take from QB (``study/write_driver/write.sp``): 200 ps by hand against
+265 ps.
+
+5.2 Precharge
+-------------
+
+``precharge`` holds RBL at VDD while PRE_N is low. It is one pfet of
+0.80/0.15 um with its source and n-well tap on VDD, drawn by the mos
+primitive in a block of 2.30 x 1.84 um, with its pins at the left ends of
+three met2 buses on the routing grid. The ports are given in the table
+below.
+
+=====  ======  ==========================================
+port   kind    function
+=====  ======  ==========================================
+RBL    inout   read bitline, pulled to VDD
+PRE_N  input   precharge enable, active low (1.37 fF)
+VDD    supply  1.8 V, source and n-well
+=====  ======  ==========================================
+
+The outline is set by the three buses, and it holds a pfet of one finger up
+to 0.80 um wide. The widest such device was chosen, because it halves the
+time of the narrowest modelled device at no cost in area, while a wider one
+costs a track and loads RBL with more drain junction. The precharge adds
+0.97 fF to RBL0 of ``column_16`` (11.46 fF in all).
+
+The testbench ``benches/precharge.sp`` discharges RBL0 of the extracted
+``column_16`` to 0 V with every cell holding QB = 0 and the word lines low,
+and then drives PRE_N low through an inverter. The figure is printed only if
+RBL was below 1 % of VDD before PRE_N fell and reached 90 % of VDD after.
+
+By hand at tt (``study/precharge/hand.sp``), the on-resistance of the pfet
+at 0.1 V (4.80 kOhm) times 11.46 fF times ln 10 gives 0.127 ns. The bench is
+1.58 times slower, because the pfet is saturated for most of the swing.
+Integrating the charge over the pfet's DC current from 0 V to 90 % of VDD
+gives 0.185 ns, within 8 % of the bench's 0.200 ns.
+
+5.3 Read amplifier
+------------------
+
+``read_amp`` is a chain of two stages from RBL to DOUT, so it does not
+invert, sized on the rated 30 fF. The first stage is 0.42 um of nfet and
+1.68 um of pfet, which lifts its threshold above VDD/2, so that a falling
+RBL trips it sooner. The stage ratio is 3.56, so stage 2 is 1.50 um of nfet
+and 5.97 um of pfet in three fingers. The cell is 3.22 x 5.52 um, with its
+pins RBL (input), DOUT (output), VDD and VSS at the left ends of its met2
+buses on the routing grid.
+
+In this kit the pfet is near its own threshold at the switching point, so
+each doubling of the pfet raises the threshold by only 20 to 35 mV, while
+the first stage's gate loads RBL in proportion to its width. In reads of a
+0 through the extracted ``column_16`` with a schematic amplifier, 0.42/1.68
+gave the shortest read of the first stages with a 0.42 um nfet. A wider
+nfet (0.84/1.68) read 4 % faster but lowered the threshold and put 3.19 fF
+on RBL, and was not taken.
+
+The testbench ``benches/read_amp.sp`` drives RBL of the extracted amplifier
+from a source, with 30 fF on DOUT. A DC sweep gives the threshold, the RBL
+voltage at which DOUT crosses VDD/2, and RBL ramps of 0.5 ns down and up
+give the delays from RBL crossing the threshold to DOUT at 50 %. The row
+takes the slower of the two. The figures are given in the table below.
+
+=========================  ======  ======  ======  ======  ======
+figure                     tt      ss      ff      sf      fs
+=========================  ======  ======  ======  ======  ======
+threshold (V)              0.919   0.924   0.918   0.826   1.013
+delay, RBL falling (ns)    0.240   0.282   0.205   0.225   0.259
+delay, RBL rising (ns)     0.235   0.280   0.196   0.234   0.237
+=========================  ======  ======  ======  ======  ======
+
+The threshold lies above VDD/2 at every corner but sf. A read of 1 must
+lose at least 0.787 V of RBL (at fs) before it reads as 0. The typed
+schematic is 11 to 15 % faster than the extracted cell. The row cannot see
+the ``chain_ratio_inverted`` fault, because its source drives RBL with no
+resistance and the oversized first stage then only speeds the amplifier
+(0.104 ns at ss). The read delay of the read column is to catch it on RBL.
+
+By hand at tt, a DC sweep of the first stage alone
+(``study/read_amp/hand.sp``) crosses VDD/2 at an input of 0.921 V, with a
+gain of 10.8 there, so the whole amplifier trips about 2 mV lower; the bench
+gives 0.919 V.

@@ -21,15 +21,16 @@
 .include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 .temp 27
 * The capacitance of RBL0 on the extracted array_8x8, word lines low, the
-* other lines at VDD, with the testbench's precharge pfet off on it: the
+* other lines at VDD, with the extracted precharge cell off on it: the
 * charge that RBL0 gives up from 1.8 V to 0.9 V over 1 ns, divided by 0.9 V.
 * Written by signoff run signoff/sram.toml; run from the project's root.
 .include build/signoff/sram/netlists/array_8x8.spice
+.include build/signoff/sram/netlists/precharge.spice
 vdd  vdd  0 1.8
 vstep rbl0 0 pwl(0 1.8 1n 1.8 2n 0.9 3n 0.9)
 xdut vdd vdd vdd vdd vdd vdd vdd vdd rbl0 vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 array_8x8
-xpre rbl0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+xpre rbl0 vdd vdd precharge
 
 * The read port of a cell holding QB = 0: AR from RBL to QB, gated by RWL at
 * VDD, and PD2 from QB to VSS, gated by Q at VDD, with the sizes of the

@@ -2,7 +2,8 @@
 * ---------------------------------------------------------------------------
 * Run from the project's root after signoff run signoff/sram.toml:
 * ngspice -b study/pattern/second.sp (tt, 1.8 V, 27 C). The read of word 0
-* (0x55) with the pattern testbench's read driver and precharge; ngspice's
+* (0x55) with the pattern testbench's read driver and the extracted
+* precharge cells; ngspice's
 * own measure gives the time from the driver's input edge at half VDD to
 * RBL1, a read of a 0, at half VDD.
 .param MC_MM_SWITCH=0
@@ -27,6 +28,7 @@
 .temp 27
 .param vdd=1.8
 .include build/signoff/sram/netlists/array_8x8.spice
+.include build/signoff/sram/netlists/precharge.spice
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 .subckt pattern_inverter in out vdd vss wn=0.42 wp=0.84
@@ -40,14 +42,14 @@ xrwl0a rwl0_in rwl0_b vdd vss pattern_inverter wn=0.42 wp=0.84
 xrwl0b rwl0_b rwl0 vdd vss pattern_inverter wn=1.0 wp=2.0
 vpre pre 0 pwl(0 {vdd} 0.95n {vdd} 1n 0)
 xpre pre pcb vdd vss pattern_inverter wn=1.0 wp=2.0
-xpre0 rbl0 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre1 rbl1 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre2 rbl2 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre3 rbl3 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre4 rbl4 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre5 rbl5 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre6 rbl6 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-xpre7 rbl7 pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+xpre0 rbl0 pcb vdd precharge
+xpre1 rbl1 pcb vdd precharge
+xpre2 rbl2 pcb vdd precharge
+xpre3 rbl3 pcb vdd precharge
+xpre4 rbl4 pcb vdd precharge
+xpre5 rbl5 pcb vdd precharge
+xpre6 rbl6 pcb vdd precharge
+xpre7 rbl7 pcb vdd precharge
 .ic v(xdut.xbit_0_0_q)=0 v(xdut.xbit_0_0_qb)={vdd}
 .ic v(xdut.xbit_0_1_q)={vdd} v(xdut.xbit_0_1_qb)=0
 .ic v(xdut.xbit_0_2_q)=0 v(xdut.xbit_0_2_qb)={vdd}

@@ -29,6 +29,8 @@ Every cell is either a tile or a block. A tile is drawn once and placed by abutm
 | `assisted_2x2` | block, `array_2x2` on VDDC below `write_assist` | typed out by its generator |
 | `mos_nfet`, `mos_pfet`, `pair_nfet`, `strap_ptap`, `ring_nfet`, `ring_pfet` | block, primitive sample | drawn in `xschem/` |
 | `chain_n2_rbl`, `chain_n2_wbl` | block, inverter chain of two stages sized on its extracted load | typed out by its generator |
+| `write_driver`, `read_amp` | block, periphery on the chain generator: WBL from DIN, DOUT from RBL | typed out by its generator |
+| `precharge` | block, pfet that holds RBL at VDD while PRE_N is low | drawn in `xschem/` |
 | the same with `_x`, and `ring_nfet_y` | block, sample beside its mirror image | typed out by its generator |
 | `example_pfet`, `example_nfet`, `example_pair`, `example_strap`, `example_ring`, `example_ring_x` in `examples/cells/` | block, primitive of a user's folder | typed out by its generator |
 
@@ -43,7 +45,7 @@ The built views are written under `build/`, which is never committed.
 | view      | folder         | written for                |
 | --------- | -------------- | -------------------------- |
 | layout    | `build/gds/`   | every cell in `cells/`     |
-| abstract  | `build/lef/`   | every tile, array, assist and chain sample |
+| abstract  | `build/lef/`   | every tile, array, assist, chain sample and periphery cell |
 | netlist   | `build/spice/` | every schematic, and every other cell whose generator types one |
 | behaviour | `build/verilog/` | every array, from its description alone |
 | extracted | `build/extracted/` | every chain and the cell that loads it, by `signoff extract` |
@@ -131,15 +133,18 @@ The testbenches are plain ngspice decks in `benches/`. `signoff` runs them on th
 | `read.sp`          | RWL and RBL at VDD, WWL low                    | `snm_mv`, `lobe_q0_mv`, `lobe_q1_mv`                                                                    |
 | `write.sp`         | WWL at VDD, WBL ramped at 0.18 mV/ns           | `margin_w0_mv`, `margin_w1_mv`, `ncurve_*`                                                              |
 | `retention.sp`     | hold, supply from 1.00 V down in 10 mV steps   | `drv_mv`                                                                                                |
-| `pattern.sp`       | `array_8x8` on VDDC with `write_assist`, 8 writes of 7.5 ns then 8 reads of 1.5 ns | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v`, `assist_pj`, `assist_max_pj`, `assist_dip_mv`, `assist_dip_min_mv`, `assist_static_ua`, `read_ns`, `recharge_ns` |
+| `pattern.sp`       | `array_8x8` on VDDC with `write_assist`, `write_driver` and `precharge`, 8 writes of 7.5 ns then 8 reads of 1.5 ns | `errors`, `unflipped`, `wrong_read`, `disturbed`, `lost`, `wwlK_high_v`, `wbl_high_wK_v`, `rwlK_high_v`, `assist_pj`, `assist_max_pj`, `assist_dip_mv`, `assist_dip_min_mv`, `assist_static_ua`, `read_ns`, `recharge_ns` |
 | `pattern_droop.sp` | as `pattern.sp`, VDD 150 mV low in every cycle | as `pattern.sp`                                                                                         |
 | `write_assisted.sp` | `assisted_2x2` with the 8x8's loads, timed write with a 5 ns pulse, then the WBL ramps with WE high | `write_ns`, `margin_w0_mv`, `margin_w1_mv`, `dip_mv`, `boost_mv`, `gate_max_v`, `static_ua` |
+| `write_driver.sp` | `write_driver` on WBL0 of `column_16` with the assist, WBL edges and two timed writes of the far cell | `wbl_rise_ns`, `wbl_fall_ns`, `wbl_edge_ns`, `wbl_high_v`, `wbl_low_v`, `write_ns` |
+| `precharge.sp` | `precharge` on RBL0 of `column_16` from 0 V | `precharge_ns` |
+| `read_amp.sp` | `read_amp` with 30 fF on DOUT, RBL swept and ramped | `amp_threshold_v`, `amp_delay_fall_ns`, `amp_delay_rise_ns`, `amp_delay_ns` |
 
 The two pattern decks are written by `make benches` (`python -m wicklay.measure.pattern`) from the table of words that their post script judges against, and are committed.
 
 The datasheet is `doc/datasheet.rst`. Its figures are drawn by `make figures` from the tt runs of the last sign-off.
 
-The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, repair, compare, stretch, mc, paired, resize) and writes its table to `study/assist/records/`, and `study/assist/run extracted_N FOLDER` tabulates a `signoff sim` run of the extracted block. The hand checks of the pattern's read time are in `study/pattern/`. Its results are given in the datasheet, Section 4.
+The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, repair, compare, stretch, mc, paired, resize) and writes its table to `study/assist/records/`, and `study/assist/run extracted_N FOLDER` tabulates a `signoff sim` run of the extracted block. The hand checks of the pattern's read time are in `study/pattern/`, and those of the periphery's figures in `study/write_driver/`, `study/precharge/` and `study/read_amp/`. Its results are given in the datasheet, Section 4.
 
 ## 6. Sign-off
 
