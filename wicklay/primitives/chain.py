@@ -85,12 +85,7 @@ def read(entry):
     tap_distance(entry, where)
     stages = whole(entry["stages"], f"{where}.stages")
 
-    first = entry["first"]
-    if not isinstance(first, dict):
-        raise DescriptionError(f"{where}.first: must map wn and wp to widths in um")
-    allow(first, ["wn", "wp"], f"{where}.first")
-    require(first, ["wn", "wp"], f"{where}.first")
-    first = {key: length(first[key], f"{where}.first.{key}", LEAST_W) for key in ("wn", "wp")}
+    first = inverter(entry, "first", where)
 
     load = entry["load"]
     if not isinstance(load, dict) or set(load) not in ({"rated_ff"}, {"cell", "net"}):
@@ -104,15 +99,18 @@ def read(entry):
     elif not all(isinstance(load[key], str) and load[key] for key in ("cell", "net")):
         raise DescriptionError(f"{where}.load: cell and net must be names, found {load!r}")
 
-    lead = None
-    if "input" in entry:
-        lead = entry["input"]
-        if not isinstance(lead, dict):
-            raise DescriptionError(f"{where}.input: must map wn and wp to widths in um")
-        allow(lead, ["wn", "wp"], f"{where}.input")
-        require(lead, ["wn", "wp"], f"{where}.input")
-        lead = {key: length(lead[key], f"{where}.input.{key}", LEAST_W) for key in ("wn", "wp")}
+    lead = inverter(entry, "input", where) if "input" in entry else None
     return {"stages": stages, "first": first, "load": load, "input": lead, "pins": names(entry)}
+
+
+def inverter(entry, key, where):
+    """The nfet and pfet widths that a description gives under key."""
+    found = entry[key]
+    if not isinstance(found, dict):
+        raise DescriptionError(f"{where}.{key}: must map wn and wp to widths in um")
+    allow(found, ["wn", "wp"], f"{where}.{key}")
+    require(found, ["wn", "wp"], f"{where}.{key}")
+    return {width: length(found[width], f"{where}.{key}.{width}", LEAST_W) for width in ("wn", "wp")}
 
 
 def names(entry):
