@@ -150,7 +150,7 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``0614801``, on 2 cores, with an empty HOME and the locked
+clone of commit ``7836f26``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran. Other work ran
 on the machine's other six cores at the same time.
 
@@ -158,22 +158,32 @@ on the machine's other six cores at the same time.
 stage    runs                                                    time (s)
 =======  ======================================================  ========
 install  apt-get, tool check, ``pip install -e '.[test,plot]'``  7
-build    ``make all``, with two passes of the chains             18
-test     ``make test`` (977 passed, 3 listed misses)             132
-check    ``make check``, with the chain-ratio check              15
-signoff  ``signoff run signoff/sram.toml``                       477
-total    wall time                                               649
+build    ``make all``, with two passes of the chains             26
+test     ``make test`` (1113 passed, 3 listed misses)            205
+check    ``make check``, with the chain-ratio check              20
+signoff  ``signoff run signoff/sram.toml``                       555
+total    wall time                                               813
 =======  ======================================================  ========
 
-The run took 18.1 core-minutes of processor time (17.1 user and 1.0
+The run took 22.2 core-minutes of processor time (21.0 user and 1.2
 system), of the 90 core-minutes. In the sign-off stage the testbenches took
-264 s and the twelve planted faults 213 s, of which ``chain_ratio_inverted``
-rebuilds every cell with ``make all``. Drc, lvs and pex of the 32 listed
-cells took 9, 14 and 14 s. The chain primitive, its samples and
-``column_16`` added 13 s to the build, 13 s to the check and 40 s to the
-sign-off stage against the run on ``b42212d``, which took 580 s and 16.0
-core-minutes (15.2 user and 0.8 system): ``make test`` 126 s, the
-testbenches 266 s and the eleven faults 170 s.
+311 s and the twelve planted faults 244 s. Drc, lvs and pex of the 35
+listed cells took 11, 17 and 17 s. The periphery's three testbenches took
+39 s on one core together (``write_driver`` 24.1 s, ``precharge`` 10.5 s
+and ``read_amp`` 4.2 s, each ``taskset -c N signoff sim signoff/sram.toml
+BENCH`` in its own worktree before the merge).
+
+Earlier runs of the same command are given in the table below.
+
+===========  ==================================  ========  =============
+commit       content added                       wall (s)  core-minutes
+===========  ==================================  ========  =============
+``b42212d``  arrays on VDDC, patterns through    580       16.0
+             the assist
+``0614801``  chain primitive and ``column_16``   649       18.1
+``7836f26``  write driver, precharge, read       813       22.2
+             amplifier, patterns on them
+===========  ==================================  ========  =============
 
 The plan's budget holds two estimated rows of 10 core-minutes each, for the
 write assist and for the patterns through it. Their measured costs are
