@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wicklay.measure.wrdata import MeasureError, column, only
+from wicklay.measure.wrdata import MeasureError, column, only, time_steps
 
 NS = 1e-9
 
@@ -373,14 +373,7 @@ def check_steps(block, data, path):
     if time[0] > 0 or time[-1] < last * NS:
         raise MeasureError(f"{path}: the run covers {time[0] / NS:.4g} to {time[-1] / NS:.4g} ns, "
                            f"not 0 to the last sample at {last:.4g} ns")
-    step = np.diff(time)
-    if step.min() <= 0:
-        where = int(np.argmin(step))
-        raise MeasureError(f"{path}: time does not rise after {time[where] / NS:.6g} ns")
-    if step.max() > GAP * NS * (1 + 1e-6):
-        where = int(np.argmax(step))
-        raise MeasureError(f"{path}: a step of {step[where] / NS:.4g} ns after {time[where] / NS:.6g} ns, "
-                           f"wider than {GAP:.4g} ns")
+    time_steps(time / NS, GAP, path)
 
 
 def judge(block, data=DATA, path="table"):

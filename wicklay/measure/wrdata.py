@@ -91,3 +91,17 @@ def column(block, name, path="table"):
     if name not in block:
         raise MeasureError(f"{path}: no column {name}, only {' '.join(block)}")
     return block[name]
+
+
+def time_steps(time, gap, path="table"):
+    """Refuse a time column (ns) unless it rises in steps of at most gap (ns)."""
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    step = np.diff(time)
+    if step.min() <= 0:
+        where = int(np.argmin(step))
+        raise MeasureError(f"{path}: time does not rise after {time[where]:.6g} ns")
+    if step.max() > gap * (1 + 1e-6):
+        where = int(np.argmax(step))
+        raise MeasureError(f"{path}: a step of {step[where]:.4g} ns after {time[where]:.6g} ns, "
+                           f"wider than {gap:.4g} ns")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wicklay.measure.wrdata import MeasureError, column, only
+from wicklay.measure.wrdata import MeasureError, column, only, time_steps
 
 NS = 1e-9
 
@@ -41,19 +41,6 @@ def crossings(time, values, level, rising):
 def value_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
-
-def check_steps(time, path):
-    """Refuse a time column unless it rises in steps of at most GAP."""
-    if len(time) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
-    step = np.diff(time)
-    if step.min() <= 0:
-        where = int(np.argmin(step))
-        raise MeasureError(f"{path}: time does not rise after {time[where]:.6g} ns")
-    if step.max() > GAP * (1 + 1e-6):
-        where = int(np.argmax(step))
-        raise MeasureError(f"{path}: a step of {step[where]:.4g} ns after {time[where]:.6g} ns, "
-                           f"wider than {GAP:.4g} ns")
 
 # ---------------------------------------------------------------------------
 # Bitline edges
@@ -142,7 +129,7 @@ def figures(path):
     block = only(path)
     time, vdd, din, wbl, wwl, q, qb = (column(block, name, path) for name in NAMES)
     time = time / NS
-    check_steps(time, path)
+    time_steps(time, GAP, path)
     half = vdd / 2
 
     # DIN edges give the WBL edges

@@ -48,7 +48,7 @@ def macro(canvas, obstructions=("li1",)):
 # Blocks
 # ---------------------------------------------------------------------------
 
-DIRECTIONS = {"RBL": "INOUT", "VDD": "INOUT", "VDDC": "INOUT", "VWL": "INOUT", "VSS": "INOUT", "OUT": "OUTPUT"}
+DIRECTIONS = {"RBL": "INOUT", "VDD": "INOUT", "VDDC": "INOUT", "VWL": "INOUT", "VSS": "INOUT"}
 # Routing layers of a block that its obstruction covers whole
 COVERED = ("li1", "met1")
 
