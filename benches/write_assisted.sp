@@ -108,10 +108,13 @@ bgate  gate  0  v = max(max(max(abs(v(wwl0)-v(wbl0)), abs(v(wwl0)-v(xt.xarray.xb
 .control
 set num_threads=1
 
-* Timed write, judged after WWL has fallen. Both write times are printed
+* Timed write, judged after WWL has fallen, in a transient of its own with
+* a largest step of 5 ps: a cell that regenerates slowly near its trip point
+* needs it, and at ss and fs the write times move by at most 1 ps and the
+* gate by at most 0.2 mV from 5 ps to 2 ps. Both write times are printed
 * only when both writes ended on their value, so that a failed write leaves
 * the figure without a value and the row fails.
-tran 5p 10040n 0 2n
+tran 1p 16n 0 5p
 let t_write0 = -1
 let t_write1 = -1
 meas tran t_write0 trig v(above) val=0 rise=1 targ v(cell0) val=0 fall=1
@@ -144,7 +147,11 @@ end
 let static = i_assist*1e6
 echo "static_ua = $&static"
 
-* slow WBL ramps with WE high
+* Slow WBL ramps with WE high, in a second transient from 0 whose largest
+* step of 2 ns suits the ramps of 0.18 mV/ns. The timed write at its start
+* is not judged here. A cell that is not on its value when its ramp starts
+* at 30 ns never crosses from it, and its margin is left without a value.
+tran 5p 10040n 0 2n
 meas tran margin_w0_mv find v(margin0) when v(cell1)=0 fall=1 from=30n
 meas tran margin_w1_mv find v(margin1) when v(cell0)=0 rise=1 from=30n
 .endc
