@@ -50,8 +50,9 @@ xbp out mid vwl vwl sky130_fd_pr__pfet_01v8 w=4.0  l=0.15
 * ---------------------------------------------------------------------------
 * Timed write from 1 ns, WE around a 5 ns word-line pulse and the boost
 * inside it. The boost ends before the driver turns off, so that VWL is back
-* at VDD when the driver's gate swings up against it. From 20 ns WE and the word line stay high while WBL0 and WBL1
-* ramp back slowly, so that cell 0_0 is written to 1 and cell 0_1 to 0.
+* at VDD when the driver's gate swings up against it. From 20 ns WE and the
+* word line stay high while WBL0 and WBL1 ramp back slowly, so that cell 0_0
+* is written to 1 and cell 0_1 to 0.
 
 vwe    we     0  pwl(0 0 1n 0 1.05n {vdd} 8n {vdd} 8.05n 0 20n 0 20.05n {vdd})
 vbst   bst    0  pwl(0 0 4.5n 0 4.55n {vdd} 6.8n {vdd} 6.85n 0)

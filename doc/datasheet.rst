@@ -954,19 +954,20 @@ is 288.0 mV (both at sf, 1.65 V, -40 C).
 The chosen design was then sized again on the extracted 8x8 load of Section
 4.4, by ``study/assist/run resize`` on the schematic assist and by
 ``signoff sim signoff/sram.toml write_assisted`` on the extracted block
-(``study/assist/records/resize_1.txt`` to ``resize_5.txt`` and
-``extracted_1.txt`` to ``extracted_4.txt``). The first sizes on that load
-missed the write of a 1 at fs, 1.65 V and -40 C and the gate limit at three
-points. A divider of two pfets, PH2 over PL, with ND only switching PL in,
-puts the least dip at sf and the most at fs and ff, as the design review's
-finding 1 proposed, and met every row on the schematic (resize attempt 2).
-On the extracted block the gate then reached 1.953 V at ss and 1.8 V, where
-BSTN rose slowly after BST fell and PLATE, PR's gate, fell late; a wider MP1
-(1.68 um) and MN2 (2.0 um) met it by 1.5 mV (extracted attempt 2). MP2 at
-1.0 um or 1.68 um lost the write of a 1 at fs, 1.65 V and -40 C (attempts 3
-and 4). A smaller final pfet in the word-line driver, the design review's
-fix for finding 4, raised the gate to 1.986 and 2.097 V (resize attempts 4
-and 5), because VWL then carried more of the boost, and was not taken.
+(``study/assist/records/resize_1.txt`` to ``resize_8.txt``,
+``extracted_2.txt`` and ``extracted_5.txt`` to ``extracted_7.txt``). The
+first sizes on that load missed the write of a 1 at fs, 1.65 V and -40 C
+and the gate limit at six points (resize attempt 1). A divider of two pfets,
+PH2 over PL, with ND only switching PL in, puts the least dip at sf and the
+most at fs and ff, as the design review's finding 1 proposed, and met the
+gate row on the schematic (resize attempt 2). A wider MP1 (1.68 um) and MN2
+(2.0 um) make PLATE, PR's gate, fall sooner after BST, so that VWL is back
+at VDD before the word line's driver turns off (extracted attempt 2, the
+adopted design). No sizing tried writes the 1 at fs, 1.65 V and -40 C within
+the pulse and keeps VWL within 1.95 V in the 8x8 (Section 4.4). A smaller
+final pfet in the word-line driver, the design review's fix for finding 4,
+raised the gate to 1.979 and 2.087 V (resize attempts 4 and 5), because VWL
+then carried more of the boost, and was not taken.
 
 4.4 Assisted block
 ------------------
@@ -1003,60 +1004,107 @@ ramp back at the write bench's 0.18 mV/ns, which gives the margin of a 1 on
 cell 0_0 and of a 0 on cell 0_1. The dip is read as the word line's input
 falls and the boost 0.1 ns before BST falls.
 
+The timed write runs in a transient of its own with a largest step of 5 ps,
+as a cell that regenerates slowly near its trip point needs a short step,
+and the ramps in a second one with 2 ns. At ss and fs a step of 2 ps moved
+the write times by at most 1 ps and the gate by at most 0.2 mV (``signoff
+sim signoff/sram.toml write_assisted --corner ss,fs`` with the deck's step
+set to 2 ps).
+
 The figures at the 20 points are given in the table below, as ``signoff
-run signoff/sram.toml`` gave them on the extracted block. The write time is
-the slower of the two writes, and the gate is the highest gate voltage
-against source or drain over the pairs that the testbench lists (the access
-devices of word 0, both stages of the selected driver, CB, PR, the headers,
-and PU1 and PU2 of the two written cells).
+run signoff/sram.toml`` on commit ``08c0d23`` gave them on the extracted
+block. The write time is the slower of the two writes, and the gate is the
+highest gate voltage against source or drain over the pairs that the
+testbench lists (the access devices of word 0, both stages of the selected
+driver, CB, PR, the headers, and PU1 and PU2 of the two written cells).
 
 ======  ====  ====  ========  ========  =========  ========  ========
 corner  VDD   temp  margin 0  margin 1  write      dip (mV)  gate (V)
         (V)   (C)   (mV)      (mV)      (ns)
 ======  ====  ====  ========  ========  =========  ========  ========
-tt      1.65  -40   485.3     1047.8    2.673      212.1     1.793
-tt      1.65  27    506.5     1076.7    0.758      242.4     1.783
-tt      1.8   -40   551.9     1166.6    0.510      233.2     1.939
-tt      1.8   27    557.8     1186.0    0.327      267.1     1.938
-ss      1.65  -40   500.9     998.4     4.025      190.7     1.780
-ss      1.65  27    526.0     1042.9    1.345      215.9     1.816
-ss      1.8   -40   571.5     1131.5    1.115      207.5     1.949
-ss      1.8   27    578.5     1156.9    0.513      240.7     1.926
-ff      1.65  -40   467.6     1088.9    0.695      233.4     1.776
-ff      1.65  27    486.1     1108.0    0.398      263.9     1.767
-ff      1.8   -40   532.3     1198.5    0.290      251.7     1.925
-ff      1.8   27    537.7     1213.7    0.223      286.3     1.911
-sf      1.65  -40   446.1     1122.4    0.707      187.6     1.782
-sf      1.65  27    462.0     1147.1    0.409      220.3     1.779
-sf      1.8   -40   508.3     1237.0    0.305      209.6     1.937
-sf      1.8   27    511.3     1254.8    0.239      245.1     1.935
-fs      1.65  -40   514.8     921.0     3.995      237.3     1.795
-fs      1.65  27    542.2     991.7     2.700      261.6     1.766
-fs      1.8   -40   590.3     1084.1    1.702      253.8     1.944
-fs      1.8   27    599.6     1110.9    0.535      285.9     1.939
+tt      1.65  -40   485.3     1047.8    2.724      212.4     1.789
+tt      1.65  27    506.5     1076.7    0.861      242.3     1.773
+tt      1.8   -40   551.9     1166.6    0.576      233.2     1.937
+tt      1.8   27    557.8     1186.0    0.359      267.1     1.929
+ss      1.65  -40   500.9     998.4     4.263      189.9     1.790
+ss      1.65  27    526.0     1042.9    2.042      216.0     1.774
+ss      1.8   -40   571.5     1131.5    1.466      207.6     1.937
+ss      1.8   27    578.5     1156.9    0.605      240.7     1.930
+ff      1.65  -40   467.6     1088.9    0.813      233.5     1.779
+ff      1.65  27    486.1     1108.0    0.432      263.8     1.766
+ff      1.8   -40   532.3     1198.5    0.295      251.7     1.935
+ff      1.8   27    537.7     1213.7    0.234      286.2     1.920
+sf      1.65  -40   446.1     1122.4    0.739      187.8     1.788
+sf      1.65  27    462.0     1147.1    0.423      220.4     1.775
+sf      1.8   -40   508.3     1237.0    0.320      209.6     1.938
+sf      1.8   27    511.3     1254.8    0.250      245.1     1.932
+fs      1.65  -40   514.8     921.0     none       232.0     1.780
+fs      1.65  27    542.2     991.7     2.776      261.8     1.777
+fs      1.8   -40   590.3     1084.1    1.966      253.9     1.935
+fs      1.8   27    599.6     1110.9    0.693      285.8     1.925
 ======  ====  ====  ========  ========  =========  ========  ========
 
-The rows of the assisted write are given in the table below. All six are
-met, and none stands in ``signoff/pending``.
+The rows of the assisted write are given in the table below. Five are met.
+``assisted_write_time`` is not met and stands in ``signoff/pending``.
 
 ===================  =================  ==========================  =======
 row                  limit              worst                       result
 ===================  =================  ==========================  =======
 assisted_write_0     at least 300 mV    446.1 mV, sf 1.65 V -40 C   met
 assisted_write_1     at least 300 mV    921.0 mV, fs 1.65 V -40 C   met
-assisted_write_time  at most 5 ns       4.025 ns, ss 1.65 V -40 C   met
-assisted_dip         130 to 400 mV      187.6 to 286.3 mV           met
-assisted_gate_max    at most 1.95 V     1.9485 V, ss 1.8 V -40 C    met
+assisted_write_time  at most 5 ns       none, fs 1.65 V -40 C       not met
+assisted_dip         130 to 400 mV      187.8 to 286.2 mV           met
+assisted_gate_max    at most 1.95 V     1.9383 V, sf 1.8 V -40 C    met
 assisted_write_1_mc  at least 100 mV    667.4 mV, sample 5          met
 ===================  =================  ==========================  =======
 
-The gate row is met by 1.5 mV. Its highest point, at ss, 1.8 V and -40 C, is
-VWL itself 6.88 ns into the write, where the rise of BSTN after BST falls
-kicks PLATE up and VWL with it before PLATE falls
-(``study/assist/records/extracted_2.txt``). With the paired divider the cell
-supply dips by at least 187.6 mV at sf, 1.65 V and -40 C, and by at most
-286.3 mV at ff, 1.8 V and 27 C, so the write of a 0 keeps 446.1 mV of
-margin where the first divider left 291.8 mV.
+At fs, 1.65 V and -40 C the write of a 1 does not end within the pulse:
+with the collapse of 232.0 mV and the boost of 96.7 mV, from 2.5 ns into the
+pulse, Q is at 0.717 V and QB at 1.174 V as the word line's input falls, and
+the cell returns to its old state. At the other 19 points both writes end, the
+slowest in 4.263 ns (ss, 1.65 V, -40 C). At fs and -40 C the write of a 1
+ends with VDD at 1.68 V in 4.133 ns and at 1.70 V in 3.654 ns
+(``study/assist/records/extracted_2.txt``). In the 40 mismatch samples of
+``assisted_write_1_mc`` at fs, 1.65 V and -40 C both timed writes end on
+their value in 19, the slowest write of a 1 in 4.908 ns.
+
+Three attempts on the extracted block wrote the 1 at fs, 1.65 V and -40 C
+in time, each with the rows of the 20 points met on the block, and each
+lifted VWL past 1.95 V in the 8x8 (``extracted_5.txt`` to
+``extracted_7.txt``). The block's testbench writes a 1 into one cell, so
+it does not hold the charge that the other cells of a word couple into VWL
+while they flip under a floating, boosted rail. The pattern with every word written from eight 0s to eight
+1s does (``study/assist/run ones_deck``), on the extracted 8x8 with its
+drivers at 1.8 V, the five corners, and -40 and 27 C. Its highest VWL is
+given in the table below (``ones_1.txt`` to ``ones_4.txt``).
+
+=========================  =========  ============  =============  ===========
+design                     BST from   CB (um)       write of a 1   highest VWL
+                           (ns into                 at fs, 1.65 V  in the 8x8
+                           the pulse)               -40 C (ns)     (V)
+=========================  =========  ============  =============  ===========
+adopted                    2.5        0.42          none           1.9439
+extracted attempt 5        0.5        1.0           3.510          2.0385
+extracted attempt 6        2.0        1.25          4.250          1.9971
+extracted attempt 7        2.5        1.5           4.505          1.9563
+=========================  =========  ============  =============  ===========
+
+Attempts 5 to 7 also take MP1 to 0.42 um, PH2 to 0.75 um x 4 and BST's
+fall to 0.5 ns before the word line's. A boost that starts before the writes
+at 1.8 V have ended floats VWL while the cells of a word flip, and their
+flip lifts it (attempts 5 and 6); a boost large enough to write the 1 after
+those writes lifts it past 1.95 V on its own (attempt 7). A deeper collapse
+alone, PH2 at 0.6 um x 4, does not write it (resize attempt 7 on the
+schematic assist). The row stands in ``signoff/pending`` with these
+figures, as out of reach with this cell and this assist.
+
+The gate row is met by 11.7 mV. Its highest point, at sf, 1.8 V and -40 C,
+is VWL itself 5.89 ns into the write, where the rise of BSTN after BST falls
+kicks PLATE up to 1.948 V and VWL 29 mV above its boosted level before
+PLATE falls (``extracted_2.txt``). With the paired divider the cell supply
+dips by at least 187.8 mV at sf, 1.65 V and -40 C, and by at most 286.2 mV
+at ff, 1.8 V and 27 C, so the write of a 0 keeps 446.1 mV of margin where
+the first divider left 291.8 mV.
 
 The static current of the assist as BST rises is 84.2 uA (ss) to 115.7 uA
 (fs) at 1.8 V and 27 C in the pattern of Section 3.4, and 64.0 to 89.5 uA
@@ -1068,10 +1116,19 @@ for the first sizes only (at most 1.524 ns on the schematic, sf, 1.65 V,
 -------------------------
 
 The write time was compared with the schematic netlist of the same block at
-ss, 1.65 V and -40 C (``signoff sim signoff/sram.toml write_assisted
---corner ss --at vdd=1.65 --at temp=-40 --samples 0 --schematic``). The
-write of a 1 took 3.314 ns on the schematic and 4.025 ns on the extracted
-block, 17.7 % apart, the extracted block the slower.
+ss and fs, 1.65 V and -40 C (``signoff sim signoff/sram.toml write_assisted
+--corner ss,fs --at vdd=1.65 --at temp=-40 --samples 0 --schematic``). At ss
+the write of a 1 took 3.697 ns on the schematic and 4.263 ns on the
+extracted block, 13.3 % apart, the extracted block the slower. At fs the
+schematic block writes the 1 in 4.369 ns, where the extracted block does
+not: the boost is 105.2 mV on the schematic and 96.7 mV with the extracted
+wiring on VWL.
+
+The highest VWL of the words of eight 1s was compared with the block's gate
+figure, a second simulation of the same rail, at sf, 1.8 V and -40 C on the
+adopted design, where BST rises after the writes have ended: 1.9376 V in
+the 8x8 (``ones_1.txt``) against 1.9383 V on the block, 0.7 mV apart, both
+at the kick as BST falls.
 
 The dip was compared with a hand calculation at tt, 1.8 V and 27 C. With WE
 high, ND is on as a switch, PL is saturated and PH2 is in its linear

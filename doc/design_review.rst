@@ -735,9 +735,9 @@ status in this work.
        mend it. A final driver pfet of 0.84 um brought it to 1.87 to
        1.89 V for 0.15 ns more on the write of a 1.
      - A slower rise of WWL.
-     - tried and not taken: a smaller final pfet raised the gate to 1.986
-       and 2.097 V (``resize_4.txt``, ``resize_5.txt``); with the divider of
-       finding 1 and a faster plate inverter the row is met by 1.5 mV
+     - tried and not taken: a smaller final pfet raised the gate to 1.979
+       and 2.087 V (``resize_4.txt``, ``resize_5.txt``); with the divider of
+       finding 1 and a faster plate inverter the row is met by 11.7 mV
    * - 5
      - The pattern judge fails a word line more than 1 mV above VDD, so it
        refuses every boosted write, and a looser level cannot tell a boost
@@ -769,6 +769,12 @@ status in this work.
      - A split well for the driver's final stage, and the budget measured
        per step.
      - open, with the chain and the macro
+   * - 9
+     - Found later: a 2 ns step hid that the write of a 1 at fs, 1.65 V,
+       -40 C never ends.
+     - 5 ps step; earlier or larger boost.
+     - open: such boosts lift VWL past 1.95 V in the 8x8
+       (``assisted_write_time``)
 
 The reviewer also found these points holding: the static current and the
 least dip quoted for the block, word-line peaks with the boost below
