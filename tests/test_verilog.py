@@ -219,3 +219,21 @@ def test_bench_rejects_transposed_model(tmp_path, cases):
                            str(source), str(cases / BENCH)], capture_output=True, text=True, timeout=30)
     assert done.returncode != 0
     assert "WBL4" in done.stdout + done.stderr
+
+
+# Reads of several words, and RBL pulled low from outside, on the 2x2 model
+TWO_WORDS = "array_2x2_two_words.v"
+
+
+def test_two_words_lose_their_ones(tmp_path, cases, repo):
+    folder = tmp_path / "project"
+    (folder / "cells").mkdir(parents=True)
+    shutil.copy(repo / "cells" / "array_2x2.yaml", folder / "cells" / "array_2x2.yaml")
+    model(folder, "array_2x2")
+    simulation = compile_verilog([written(folder, "array_2x2"), cases / TWO_WORDS], tmp_path)
+    done = subprocess.run([tool("vvp"), "-n", str(simulation)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stderr
+    failures = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
+    assert failures == []
+    assert "errors 0" in done.stdout.splitlines(), done.stdout
