@@ -563,10 +563,16 @@ obstructed over the whole outline.
 The Verilog module has the ports of Section 3.1, in the order of the table.
 It models the write of a word while WWL is 1 (QB takes the complement of
 WBL), and a read that pulls RBL to 0 where the selected cell holds QB = 0 and
-otherwise leaves RBL undriven, so that several selected words give the wired
-AND. A word line that is neither 0 nor 1 makes every cell it could change
-unknown, and a supply other than VDDC = 1 and VSS = 0 clears the array to
-unknown. The module is written from the description's rows and columns and
+otherwise leaves RBL undriven. A read selects one word. Where several
+selected words differ in a column, or RBL is pulled low from outside, the
+selected cells holding QB = 1 are overwritten, and the view makes them
+unknown. In ``study/array/run`` on the extracted ``array_2x2`` at the five
+corners, 1.8 V and 27 C, two words that differ in both bits, read together
+for 1.45 ns with the extracted ``precharge`` and ``read_amp``, lost both cells
+that held QB = 1, which then read as 0 alone
+(``study/array/records/two_words.txt``). A word line that is neither 0 nor 1
+makes every cell it could change unknown, and a supply other than VDDC = 1
+and VSS = 0 clears the array to unknown. The module is written from the description's rows and columns and
 not from the tiler, so a test holds the pins of the GDS, the LEF and the
 typed netlist against it, by kind and by name.
 

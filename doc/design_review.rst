@@ -295,6 +295,13 @@ in the table below.
        past 15 um on the diagonal, for p-diffusion and for n-well, and the
        largest distance compared with a hand calculation (4.472 um).
      - built
+   * - 5
+     - Found later: two words read together overwrite each selected
+       QB = 1; the view kept them.
+     - serious
+     - The view makes those cells unknown.
+     - ``array_2x2_two_words.v``, ``two_words.txt``
+     - mended
 
 The 2x2 block ``bitcell_quad`` and the arrays follow the tile axes of
 case 3. Their word lines run along y and their bitlines along x, and the

@@ -83,13 +83,22 @@ module array_3x5_bench;
         read(3'b010, ~pattern[1]);
         read(3'b100, pattern[2]);
 
-        // A stored 1 leaves RBL free, so that a driver outside can still pull it low.
+        // A driver outside pulls RBL low under a selected word, and the
+        // cells of that word that hold QB = 1 are lost
         discharge = 5'b00000;
         read(3'b001, 5'b00000);
         discharge = 5'bzzzzz;
+        read(3'b001, 5'bx0xx0);
+        write(0, pattern[0], 1'b1);
+        read(3'b001, pattern[0]);
 
-        // Two read word lines give the wired AND
+        // Two read word lines give the wired AND, and a cell that holds
+        // QB = 1 where the other word holds 0 is lost
         read(3'b101, pattern[0] & pattern[2]);
+        read(3'b001, 5'b10xx0);
+        read(3'b100, 5'b1x00x);
+        write(0, pattern[0], 1'b1);
+        write(2, pattern[2], 1'b1);
 
         // Unknown write word line
         write(2, 5'b11100, 1'bx);

@@ -144,7 +144,7 @@ The two pattern decks are written by `make benches` (`python -m wicklay.measure.
 
 The datasheet is `doc/datasheet.rst`. Its figures are drawn by `make figures` from the tt runs of the last sign-off.
 
-The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, repair, compare, stretch, mc, paired, resize) and writes its table to `study/assist/records/`, and `study/assist/run extracted_N FOLDER` tabulates a `signoff sim` run of the extracted block. `study/assist/run ones_deck COPY` writes the pattern deck with every word written to eight 1s into a copy of the project, and `study/assist/run ones_N FOLDER` tabulates the highest VWL and WWL of a `signoff sim` run of it, which the block's testbench, with its single write of a 1, does not show. The hand checks of the pattern's read time are in `study/pattern/`, and those of the periphery's figures in `study/write_driver/`, `study/precharge/` and `study/read_amp/`. Its results are given in the datasheet, Section 4.
+The bitcell's sizing study is kept in `study/bitcell/`. `study/bitcell/run CANDIDATE.yaml` signs off one candidate description in a copy of the project and writes its figures, and `study/bitcell/screen.py` finds the write of a 1 of resized schematic cells. Both are described in `doc/bitcell_study.rst`. The write assist's study is kept in `study/assist/`: `study/assist/run STEP` runs one step of it on the schematic cell (loads, window, collapse, boost, repair, compare, stretch, mc, paired, resize) and writes its table to `study/assist/records/`, and `study/assist/run extracted_N FOLDER` tabulates a `signoff sim` run of the extracted block. `study/assist/run ones_deck COPY` writes the pattern deck with every word written to eight 1s into a copy of the project, and `study/assist/run ones_N FOLDER` tabulates the highest VWL and WWL of a `signoff sim` run of it, which the block's testbench, with its single write of a 1, does not show. `study/array/run` reads two words of the extracted `array_2x2` together at the five corners and writes `study/array/records/two_words.txt`. The hand checks of the pattern's read time are in `study/pattern/`, and those of the periphery's figures in `study/write_driver/`, `study/precharge/` and `study/read_amp/`. Its results are given in the datasheet, Section 4.
 
 ## 6. Sign-off
 
