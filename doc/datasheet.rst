@@ -488,7 +488,12 @@ VSS              ground  also the guard ring
 ===============  ======  =========================================
 
 VDDC is the supply of the cells, which the write assist lowers while a write
-is on.
+is on. The array with its write assist is specified with VDD from 1.65 to
+1.8 V and the die from -40 to 27 C, at the 20 points of Section 4.3, and
+writes within the 5 ns word-line pulse at all of them but one: at fs,
+1.65 V and -40 C the write of a 1 does not end, and that row stands unmet
+in ``signoff/pending`` (Section 4.4). Below 1.65 V on a cold die the write
+of a 1 fails at ss and at fs.
 
 Every column of a word is written at once, so no cell is half-selected. The
 read is precharged. RBL must be at VDD before RWL rises.
