@@ -201,15 +201,20 @@ def test_several_cells(root, capsys):
 # ---------------------------------------------------------------------------
 
 
-def test_pattern(root, cases, tmp_path):
-    model(root)
-    simulation = compile_verilog([written(root), cases / BENCH], tmp_path)
-    done = subprocess.run([tool("vvp"), "-n", str(simulation)], cwd=tmp_path,
+def passes(sources, folder):
+    """Compile a model with its case bench, run it, and hold it to no FAIL line and errors 0."""
+    simulation = compile_verilog(sources, folder)
+    done = subprocess.run([tool("vvp"), "-n", str(simulation)], cwd=folder,
                           capture_output=True, text=True, timeout=30)
     assert done.returncode == 0, done.stderr
     failures = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
     assert failures == []
     assert "errors 0" in done.stdout.splitlines(), done.stdout
+
+
+def test_pattern(root, cases, tmp_path):
+    model(root)
+    passes([written(root), cases / BENCH], tmp_path)
 
 
 def test_bench_rejects_transposed_model(tmp_path, cases):
@@ -230,10 +235,4 @@ def test_two_words_lose_their_ones(tmp_path, cases, repo):
     (folder / "cells").mkdir(parents=True)
     shutil.copy(repo / "cells" / "array_2x2.yaml", folder / "cells" / "array_2x2.yaml")
     model(folder, "array_2x2")
-    simulation = compile_verilog([written(folder, "array_2x2"), cases / TWO_WORDS], tmp_path)
-    done = subprocess.run([tool("vvp"), "-n", str(simulation)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stderr
-    failures = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
-    assert failures == []
-    assert "errors 0" in done.stdout.splitlines(), done.stdout
+    passes([written(folder, "array_2x2"), cases / TWO_WORDS], tmp_path)
