@@ -150,28 +150,26 @@ another supply or temperature is named.
 CI must end within 60 minutes. The budget of 90 core-minutes gives 45 minutes
 of wall time on 2 cores. The table below holds the stage times that
 ``.ci/run`` printed for one run of ``taskset -c 0,1 .ci/run`` in a fresh
-clone of commit ``7836f26``, on 2 cores, with an empty HOME and the locked
+clone of commit ``8b973f7``, on 2 cores, with an empty HOME and the locked
 specification beside the clone, so that the lock check ran. Other work ran
 on the machine's other six cores at the same time.
 
 =======  ======================================================  ========
 stage    runs                                                    time (s)
 =======  ======================================================  ========
-install  apt-get, tool check, ``pip install -e '.[test,plot]'``  7
-build    ``make all``, with two passes of the chains             26
-test     ``make test`` (1113 passed, 3 listed misses)            205
-check    ``make check``, with the chain-ratio check              20
-signoff  ``signoff run signoff/sram.toml``                       555
-total    wall time                                               813
+install  apt-get, tool check, ``pip install -e '.[test,plot]'``  10
+build    ``make all``, with two passes of the chains             33
+test     ``make test`` (1120 passed, 3 listed misses)            269
+check    ``make check``, with the chain-ratio check              24
+signoff  ``signoff run signoff/sram.toml``                       974
+total    wall time                                               1310
 =======  ======================================================  ========
 
-The run took 22.2 core-minutes of processor time (21.0 user and 1.2
+The run took 36.6 core-minutes of processor time (35.0 user and 1.7
 system), of the 90 core-minutes. In the sign-off stage the testbenches took
-311 s and the twelve planted faults 244 s. Drc, lvs and pex of the 35
-listed cells took 11, 17 and 17 s. The periphery's three testbenches took
-39 s on one core together (``write_driver`` 24.1 s, ``precharge`` 10.5 s
-and ``read_amp`` 4.2 s, each ``taskset -c N signoff sim signoff/sram.toml
-BENCH`` in its own worktree before the merge).
+499 s and the twelve planted faults 474 s. The timed write of
+``write_assisted`` now runs with a largest step of 5 ps at its 20 points
+and 40 samples.
 
 Earlier runs of the same command are given in the table below.
 
@@ -183,7 +181,14 @@ commit       content added                       wall (s)  core-minutes
 ``0614801``  chain primitive and ``column_16``   649       18.1
 ``7836f26``  write driver, precharge, read       813       22.2
              amplifier, patterns on them
+``2f760b3``  timed write of ``write_assisted``   1610      44.6
+             at 5 ps
 ===========  ==================================  ========  =============
+
+The periphery's three testbenches took 39 s on one core together
+(``write_driver`` 24.1 s, ``precharge`` 10.5 s and ``read_amp`` 4.2 s, each
+``taskset -c N signoff sim signoff/sram.toml BENCH`` in its own worktree
+before the merge of ``7836f26``).
 
 The plan's budget holds two estimated rows of 10 core-minutes each, for the
 write assist and for the patterns through it. Their measured costs are
