@@ -489,11 +489,13 @@ VSS              ground  also the guard ring
 
 VDDC is the supply of the cells, which the write assist lowers while a write
 is on. The array with its write assist is specified with VDD from 1.65 to
-1.8 V and the die from -40 to 27 C, at the 20 points of Section 4.3, and
-writes within the 5 ns word-line pulse at all of them but one: at fs,
-1.65 V and -40 C the write of a 1 does not end, and that row stands unmet
-in ``signoff/pending`` (Section 4.4). Below 1.65 V on a cold die the write
-of a 1 fails at ss and at fs.
+1.8 V and the die from -40 to 27 C, at the 20 points of Section 4.3.
+Without mismatch it writes within the 5 ns word-line pulse at all of them
+but one: at fs, 1.65 V and -40 C the write of a 1 does not end, and that
+row stands unmet in ``signoff/pending`` (Section 4.4). With mismatch the
+write of a 1 at ss, 1.65 V and -40 C also fails in some samples, so a slow
+die at 1.65 V and -40 C holds cells that a write of a 1 misses. Below
+1.65 V on a cold die the write of a 1 fails at ss and at fs.
 
 Every column of a word is written at once, so no cell is half-selected. The
 read is precharged. RBL must be at VDD before RWL rises.
@@ -1072,12 +1074,15 @@ assisted_write_1_mc  at least 100 mV    667.4 mV, sample 5          met
 At fs, 1.65 V and -40 C the write of a 1 does not end within the pulse:
 with the collapse of 232.0 mV and the boost of 96.7 mV, from 2.5 ns into the
 pulse, Q is at 0.717 V and QB at 1.174 V as the word line's input falls, and
-the cell returns to its old state. At the other 19 points both writes end, the
-slowest in 4.263 ns (ss, 1.65 V, -40 C). At fs and -40 C the write of a 1
-ends with VDD at 1.68 V in 4.133 ns and at 1.70 V in 3.654 ns
-(``study/assist/records/extracted_2.txt``). In the 40 mismatch samples of
-``assisted_write_1_mc`` at fs, 1.65 V and -40 C both timed writes end on
-their value in 19, the slowest write of a 1 in 4.908 ns.
+the cell returns to its old state. Without mismatch both writes end at the
+other 19 points, the slowest in 4.263 ns (ss, 1.65 V, -40 C). At fs and
+-40 C the write of a 1 ends with VDD at 1.68 V in 4.133 ns and at 1.70 V in
+3.654 ns (``study/assist/records/extracted_2.txt``). In the 40 mismatch
+samples of ``assisted_write_1_mc`` at fs, 1.65 V and -40 C both timed writes
+end on their value in 19, the slowest write of a 1 in 4.908 ns. At ss,
+1.65 V and -40 C the write of a 1 also fails in some of the 40 mismatch
+samples. No requirement sets the timed write with mismatch, and the
+circuit is not changed for it.
 
 Three attempts on the extracted block wrote the 1 at fs, 1.65 V and -40 C
 in time, each with the rows of the 20 points met on the block, and each
@@ -1089,16 +1094,16 @@ while they flip under a floating, boosted rail. The pattern with every word writ
 drivers at 1.8 V, the five corners, and -40 and 27 C. Its highest VWL is
 given in the table below (``ones_1.txt`` to ``ones_4.txt``).
 
-=========================  =========  ============  =============  ===========
-design                     BST from   CB (um)       write of a 1   highest VWL
-                           (ns into                 at fs, 1.65 V  in the 8x8
-                           the pulse)               -40 C (ns)     (V)
-=========================  =========  ============  =============  ===========
-adopted                    2.5        0.42          none           1.9439
-extracted attempt 5        0.5        1.0           3.510          2.0385
-extracted attempt 6        2.0        1.25          4.250          1.9971
-extracted attempt 7        2.5        1.5           4.505          1.9563
-=========================  =========  ============  =============  ===========
+=========================  ==========  ============  =============  ===========
+design                     BST from    CB (um)       write of a 1   highest VWL
+                           (ns into                  at fs, 1.65 V  in the 8x8
+                           the pulse)                -40 C (ns)     (V)
+=========================  ==========  ============  =============  ===========
+adopted                    2.5         0.42          none           1.9439
+extracted attempt 5        0.5         1.0           3.510          2.0385
+extracted attempt 6        2.0         1.25          4.250          1.9971
+extracted attempt 7        2.5         1.5           4.505          1.9563
+=========================  ==========  ============  =============  ===========
 
 Attempts 5 to 7 also take MP1 to 0.42 um, PH2 to 0.75 um x 4 and BST's
 fall to 0.5 ns before the word line's. A boost that starts before the writes

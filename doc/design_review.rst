@@ -693,6 +693,12 @@ run or test that shows it handled in the assist's own work.
      - The CI run is timed with the assist's testbench at the 20 points
        and its 40 samples, in Section 2.
      - held
+   * - 6
+     - Found later: with mismatch the write of a 1 at ss, 1.65 V, -40 C
+       also fails in some samples.
+     - Datasheet Sections 3.1 and 4.4 say so; no requirement sets the
+       timed write with mismatch.
+     - stated, circuit unchanged
 
 
 8. Review of the boosted word-line supply
